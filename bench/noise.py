@@ -1,0 +1,77 @@
+"""DSB noise figure at 1 MHz by the frozen-LO method, with the bench's own conversion gain."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from koumix import measure, raw  # noqa: E402
+
+LO_HZ = 400e6
+OFFSET_HZ = 1e6
+WINDOW_S = (0.8e-6, 1.8e-6)
+SOURCE_OHM = 100.0
+CELLS = ["koumix_biquad", "koumix"]
+
+
+def deck(name, body, folder):
+    """A runnable deck: the corner's header, the cells of this run, the levels above and the body."""
+    lines = [f"* {name}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    lines += [f".include {ROOT / 'circuit' / (cell + '.spice')}" for cell in CELLS]
+    lines += [f".include {ROOT / 'bench' / body}", ".end"]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def simulate(path, folder):
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{path.stem}.log").write_text(done.stdout + done.stderr)
+    bad = [line for line in done.stdout.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line]
+    if done.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed on {path.name}: {bad[:2] or done.returncode}")
+
+
+def own_gain_db(folder):
+    plot = raw.last(folder / "tone.raw", "transient")
+    time = plot["time"]
+    start, stop = WINDOW_S
+    grid, rf = measure.uniform(time, plot["v(rfp)"] - plot["v(rfn)"], start, stop, 5e-12)
+    reference = measure.phasor(grid, rf, LO_HZ + OFFSET_HZ)
+    grid, baseband = measure.uniform(time, plot["v(outip)"] - plot["v(outin)"], start, stop, 100e-12)
+    return measure.gain_db(measure.phasor(grid, baseband, OFFSET_HZ), reference)
+
+
+def spot(folder, name, vector):
+    value = raw.last(folder / name, "noise spectral")[vector]
+    if value.size != 1:
+        raise measure.MeasureError(f"{name} holds {value.size} points, not one")
+    return float(abs(value[0])) ** 2
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    try:
+        simulate(deck("tone", "noise_tone.sp", folder), folder)
+        gain = own_gain_db(folder)
+        simulate(deck("frozen", "noise_frozen.sp", folder), folder)
+        rf_input = spot(folder, "rf_noise.raw", "inoise_spectrum")
+        baseband = spot(folder, "bb_noise.raw", "onoise_spectrum")
+        figure = measure.noise_figure_db(rf_input, baseband, gain, SOURCE_OHM, kelvin)
+    except (RuntimeError, raw.RawError, measure.MeasureError) as error:
+        print(f"Error: noise bench: {error}")
+        return 1
+    source = 4 * measure.BOLTZMANN * kelvin * SOURCE_OHM
+    print(f"gain_db = {gain:.4f}")
+    print(f"rf_noise_factor = {rf_input / source:.4f}")
+    print(f"bb_noise_factor = {baseband / (2 * 10 ** (gain / 10) * source):.4f}")
+    print(f"nf_db = {figure:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,29 @@
+* lo frozen in lo0: rf noise at the i virtual ground, baseband noise at the i output
+vsupply vdd 0 {vdd}
+xrx rfp rfn clk outip outin outqp outqn vdd 0 koumix
+
+* floating differential source, returned to ground through 1 meg for dc
+vin sp sn dc 0 ac 1
+rsp sp rfp 50
+rsn sn rfn 50
+rrp sp 0 1meg
+rrn sn 0 1meg
+
+vclk clks 0 dc 0
+rclk clks clk 50
+
+clip outip 0 2p
+clin outin 0 2p
+clqp outqp 0 2p
+clqn outqn 0 2p
+
+.include divider_frozen.inc
+
+.control
+noise v(xrx.bip, xrx.bin) vin lin 1 401meg 401meg
+setplot noise1
+write rf_noise.raw inoise_spectrum onoise_spectrum
+noise v(outip, outin) vin lin 1 1meg 1meg
+setplot noise3
+write bb_noise.raw inoise_spectrum onoise_spectrum
+.endc

@@ -1,0 +1,81 @@
+"""Figures of the whole-receiver transient, printed as 'name = number' lines."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from koumix import measure, raw
+
+LO_HZ = 400e6
+TONES_HZ = [500e3 * step for step in range(1, 7)]
+SPOT_HZ = 1e6
+WINDOW_S = (1e-6, 3e-6)
+RF_STEP_S = 5e-12
+BASEBAND_STEP_S = 100e-12
+
+
+def figures(plot):
+    """Every figure of the run, from one transient plot."""
+    time = plot["time"]
+    start, stop = WINDOW_S
+    grid, rf = measure.uniform(time, plot["v(rfp)"] - plot["v(rfn)"], start, stop, RF_STEP_S)
+    reference = {tone: measure.phasor(grid, rf, LO_HZ + tone) for tone in TONES_HZ}
+
+    channels = {}
+    for channel in ("i", "q"):
+        difference = plot[f"v(out{channel}p)"] - plot[f"v(out{channel}n)"]
+        grid, baseband = measure.uniform(time, difference, start, stop, BASEBAND_STEP_S)
+        channels[channel] = {tone: measure.phasor(grid, baseband, tone) for tone in TONES_HZ}
+
+    found = {}
+    for channel, tones in channels.items():
+        found[f"cg_db_{channel}"] = measure.gain_db(tones[SPOT_HZ], reference[SPOT_HZ])
+        magnitude = [abs(tones[tone]) / abs(reference[tone]) for tone in TONES_HZ]
+        _, corner, quality = measure.biquad_fit(TONES_HZ, magnitude)
+        found[f"f3db_mhz_{channel}"] = measure.corner_frequency(corner, quality) / 1e6
+        found[f"q_{channel}"] = quality
+    found["iq_phase_deg"] = measure.quadrature_phase_deg(channels["i"][SPOT_HZ], channels["q"][SPOT_HZ])
+    found["ir_db"] = measure.image_rejection_db(channels["i"][SPOT_HZ], channels["q"][SPOT_HZ])
+
+    inside = (time >= start) & (time <= stop)
+    found["idd_ma"] = -average(time[inside], plot["i(vsupply)"][inside]) * 1e3
+    for block in ("tca", "div", "core", "bb", "bias"):
+        found[f"idd_{block}_ma"] = average(time[inside], plot[f"i(@r.xrx.rsupply_{block}[i])"][inside]) * 1e3
+    return found
+
+
+def average(time, value):
+    return np.trapezoid(value, time) / (time[-1] - time[0])
+
+
+def report(found):
+    """The lines that signoff reads: cg_db and f3db_mhz once for each channel."""
+    lines = []
+    for channel in ("i", "q"):
+        lines.append(f"cg_db = {found[f'cg_db_{channel}']:.4f}")
+        lines.append(f"f3db_mhz = {found[f'f3db_mhz_{channel}']:.4f}")
+    for name, value in found.items():
+        if not name.startswith(("cg_db_", "f3db_mhz_")):
+            lines.append(f"{name} = {value:.4f}")
+    for channel in ("i", "q"):
+        lines.append(f"cg_db_{channel} = {found[f'cg_db_{channel}']:.4f}")
+        lines.append(f"f3db_mhz_{channel} = {found[f'f3db_mhz_{channel}']:.4f}")
+    return lines
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        plot = raw.last(folder / "rx.raw", "transient")
+        lines = report(figures(plot))
+    except (raw.RawError, measure.MeasureError) as error:
+        print(f"Error: rx post: {error}")
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
