@@ -16,6 +16,13 @@ WINDOW_S = (0.8e-6, 1.8e-6)
 SOURCE_OHM = 100.0
 CELLS = ["koumix_biquad", "koumix"]
 
+# With the LO frozen, the transconductor's baseband noise passes the on switch instead of being
+# commutated up to the LO, and op-amp 1's own noise appears at its input at 401 MHz. So the RF run
+# counts the source, transconductor, switches and bias, and the baseband run the I biquad alone.
+SOURCE = ["rsp", "rsn"]
+RF_PARTS = SOURCE + ["xrx.xtca", "xrx.xcore", "xrx.xbias"]
+BASEBAND_PARTS = ["xrx.xbqi"]
+
 
 def deck(name, body, folder):
     """A runnable deck: the corner's header, the cells of this run, the levels above and the body."""
@@ -45,11 +52,14 @@ def own_gain_db(folder):
     return measure.gain_db(measure.phasor(grid, baseband, OFFSET_HZ), reference)
 
 
-def spot(folder, name, vector):
-    value = raw.last(folder / name, "noise spectral")[vector]
-    if value.size != 1:
-        raise measure.MeasureError(f"{name} holds {value.size} points, not one")
-    return float(abs(value[0])) ** 2
+def spot(folder, name):
+    """Total output density, the gain to the output squared, and each device's output density."""
+    plot = raw.last(folder / name, "noise spectral")
+    output, referred = plot["onoise_spectrum"], plot["inoise_spectrum"]
+    if output.size != 1:
+        raise measure.MeasureError(f"{name} holds {output.size} points, not one")
+    total = float(abs(output[0])) ** 2
+    return total, total / float(abs(referred[0])) ** 2, measure.device_noise(plot)
 
 
 def main():
@@ -59,14 +69,18 @@ def main():
         simulate(deck("tone", "noise_tone.sp", folder), folder)
         gain = own_gain_db(folder)
         simulate(deck("frozen", "noise_frozen.sp", folder), folder)
-        rf_input = spot(folder, "rf_noise.raw", "inoise_spectrum")
-        baseband = spot(folder, "bb_noise.raw", "onoise_spectrum")
+        _, rf_gain, rf_devices = spot(folder, "rf_noise.raw")
+        rf_input = measure.group_noise(rf_devices, RF_PARTS) / rf_gain
+        source_share = measure.group_noise(rf_devices, SOURCE) / rf_gain
+        _, _, bb_devices = spot(folder, "bb_noise.raw")
+        baseband = measure.group_noise(bb_devices, BASEBAND_PARTS)
         figure = measure.noise_figure_db(rf_input, baseband, gain, SOURCE_OHM, kelvin)
     except (RuntimeError, raw.RawError, measure.MeasureError) as error:
         print(f"Error: noise bench: {error}")
         return 1
     source = 4 * measure.BOLTZMANN * kelvin * SOURCE_OHM
     print(f"gain_db = {gain:.4f}")
+    print(f"source_check = {source_share / source:.4f}")
     print(f"rf_noise_factor = {rf_input / source:.4f}")
     print(f"bb_noise_factor = {baseband / (2 * 10 ** (gain / 10) * source):.4f}")
     print(f"nf_db = {figure:.4f}")

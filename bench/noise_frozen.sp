@@ -1,4 +1,6 @@
 * lo frozen in lo0: rf noise at the i virtual ground, baseband noise at the i output
+* both runs keep the noise of every device, so that each part is counted in the run where the
+* frozen circuit converts it as the switching one does
 vsupply vdd 0 {vdd}
 xrx rfp rfn clk outip outin outqp outqn vdd 0 koumix
 
@@ -20,10 +22,10 @@ clqn outqn 0 2p
 .include divider_frozen.inc
 
 .control
-noise v(xrx.bip, xrx.bin) vin lin 1 401meg 401meg
+noise v(xrx.bip, xrx.bin) vin lin 1 401meg 401meg 1
 setplot noise1
-write rf_noise.raw inoise_spectrum onoise_spectrum
-noise v(outip, outin) vin lin 1 1meg 1meg
+write rf_noise.raw all
+noise v(outip, outin) vin lin 1 1meg 1meg 1
 setplot noise3
-write bb_noise.raw inoise_spectrum onoise_spectrum
+write bb_noise.raw all
 .endc

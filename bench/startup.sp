@@ -47,19 +47,30 @@ let node = v(xrx.ib_op4)
 let outside = outside + (abs(node - node[last]) gt 1e-3)
 let bias_settle_us = vecmax(time * (outside gt 0)) * 1e6
 
-* op-amp outputs: each common mode within 10 mV of vcm
-let away = abs((v(xrx.xbqi.midp) + v(xrx.xbqi.midn)) / 2 - vcm) gt 10e-3
-let away = away + (abs((v(outip) + v(outin)) / 2 - vcm) gt 10e-3)
-let away = away + (abs((v(xrx.xbqq.midp) + v(xrx.xbqq.midn)) / 2 - vcm) gt 10e-3)
-let away = away + (abs((v(outqp) + v(outqn)) / 2 - vcm) gt 10e-3)
+* op-amp outputs: each common mode within 1 mV of its final value, which must lie within 30 mV of vcm
+* the cmfb leaves a static error of about 10 mV at ff, while a latched op-amp sits hundreds of mV away
+let cm1 = (v(xrx.xbqi.midp) + v(xrx.xbqi.midn)) / 2
+let cm2 = (v(outip) + v(outin)) / 2
+let cm3 = (v(xrx.xbqq.midp) + v(xrx.xbqq.midn)) / 2
+let cm4 = (v(outqp) + v(outqn)) / 2
+let away = (abs(cm1 - cm1[last]) gt 1e-3) + (abs(cm2 - cm2[last]) gt 1e-3)
+let away = away + (abs(cm3 - cm3[last]) gt 1e-3) + (abs(cm4 - cm4[last]) gt 1e-3)
 let opamp_settle_us = vecmax(time * (away gt 0)) * 1e6
+let error1 = abs(cm1[last] - vcm[last])
+let error2 = abs(cm2[last] - vcm[last])
+let error3 = abs(cm3[last] - vcm[last])
+let error4 = abs(cm4[last] - vcm[last])
+* largest of the four, as max(a, b) = (a + b + |a - b|) / 2
+let worst12 = (error1 + error2 + abs(error1 - error2)) / 2
+let worst34 = (error3 + error4 + abs(error3 - error4)) / 2
+let cm_error_mv = (worst12 + worst34 + abs(worst12 - worst34)) / 2 * 1e3
 
-* a dead bias settles on zero, and a stuck op-amp stays away from vcm, so both read the run length
+* a dead bias settles on zero, and a latched op-amp far from vcm, so both read the run length
 let alive = (v(xrx.ib_tca)[last] gt 0.3) * (vcm[last] gt 0.3)
 if alive < 0.5
   let bias_settle_us = time[last] * 1e6
 end
-if away[last] > 0.5
+if cm_error_mv > 30
   let opamp_settle_us = time[last] * 1e6
 end
 let settle_us = bias_settle_us
@@ -69,6 +80,6 @@ end
 
 let istart_ua = abs(@m.xrx.xbias.xmsu.msky130_fd_pr__nfet_01v8[id][last]) * 1e6
 let vcm_v = vcm[last]
-print settle_us bias_settle_us opamp_settle_us istart_ua vcm_v
+print settle_us bias_settle_us opamp_settle_us cm_error_mv istart_ua vcm_v
 .endc
 .end

@@ -42,3 +42,52 @@ both latch outputs near 0.7 V and every LO phase low, so no switch conducted. Di
 iteration failed on the whole receiver and ngspice fell back to gmin stepping, which drops the
 nodeset and lands on the symmetric point. The frozen-LO benches now hold the four latch nodes with
 sources at the LO0 levels; they carry well under 1 nA once the state is reached.
+
+Overlapping LO pulses
+---------------------
+
+The first divider latches wrote through NMOS devices only and drove the phases through inverting
+buffers. Adjacent LO pulses then overlapped by 130 ps at VCM plus the switch threshold, because the
+rising latch node lags the falling one by the keeper delay and the AND gating widens each pulse by
+that lag. The latches now have clocked pull-up and pull-down devices, and the buffers do not
+invert, so a lag narrows the pulses and leaves a gap (11 ps at the fast corner, the smallest).
+
+I and Q pulses of unequal width
+-------------------------------
+
+With one cross-coupled clock splitter the I and Q pulses differed by 45 ps in width, about 0.8 dB
+of gain error between the channels. The latch clock was high for 657 ps of its 1250 ps period,
+because the pass gate of the true path distorts the duty cycle. Three cross-coupled stages and a
+1.2 um pass-gate PMOS bring the widths within 2.5 ps at every corner.
+
+Slow whole-receiver transient
+-----------------------------
+
+The first rx run took 25 CPU minutes at reltol = 1e-4, five times the plan's estimate. About 86
+time points a nanosecond are needed with that tolerance, and each costs about 1.2 ms for some 210
+BSIM4 devices. At reltol = 1e-3 the same run took 15 CPU minutes and read the conversion gain
+within 0.01 dB and the corner frequency within 0.001 MHz of the tighter run, so the
+whole-receiver benches run at 1e-3.
+
+Noise figure inflated by the frozen LO
+--------------------------------------
+
+The first frozen-LO estimate read 8.7 dB at the typical corner, against the 6.5 dB of the budget.
+A breakdown by device showed two parts that the frozen circuit passes but the switching one does
+not. Two thirds of the baseband run's output noise came from the transconductor's gate-bias
+resistors: their 1 MHz noise modulates the transconductor current, which reaches the virtual
+ground through the on switch, where a running LO would commutate it up to 400 MHz. In the RF run,
+op-amp 1 and its resistors gave 39% of the noise at the virtual ground at 401 MHz, which the
+op-amp does not carry to its baseband output. The noise bench now keeps the noise of every device
+and counts the source, transconductor, switches and bias in the RF run and the I biquad in the
+baseband run, as the method intends. The same circuit then reads 5.9 dB (RF part 3.32, baseband
+part 0.60 of the noise factor).
+
+Start-up bench read a settled receiver as stuck
+-----------------------------------------------
+
+At the ff corner the start-up bench read 20 us, the run length, because it asked each op-amp output
+common mode to come within 10 mV of vcm, and the CMFB leaves a static error of 10.2 mV there. The
+op-amps had settled at 1.1 us. The bench now times each common mode against its own final value
+(1 mV) and fails a final value more than 30 mV from vcm, which is far below the offset of a latched
+op-amp.

@@ -96,6 +96,43 @@ def corner_frequency(corner, quality):
     return corner * math.sqrt((-term + math.sqrt(term**2 + 4)) / 2)
 
 
+NOISE_PARTS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
+
+
+def device_noise(plot):
+    """Output noise density (V^2/Hz) of each device, from a .noise plot written with a summary per point."""
+    found = {}
+    for name in plot.names:
+        if name.startswith("onoise_") and name != "onoise_spectrum":
+            device = name[len("onoise_"):]
+            if device.endswith(("_1overf", "_thermal")):
+                continue
+        elif name.startswith("onoise."):
+            device = name[len("onoise."):]
+            if device.rsplit(".", 1)[-1] in NOISE_PARTS:
+                continue
+        else:
+            continue
+        found[device] = float(abs(plot[name][0])) ** 2
+    if not found:
+        raise MeasureError(f"plot '{plot.name}' has no noise of single devices")
+    return found
+
+
+def group_noise(devices, prefixes):
+    """The summed density of the devices whose names start with any of the prefixes."""
+    chosen = [name for name in devices if any(_within(name, prefix) for prefix in prefixes)]
+    missing = [prefix for prefix in prefixes if not any(_within(name, prefix) for name in devices)]
+    if missing:
+        raise MeasureError(f"no device noise under {', '.join(missing)}")
+    return sum(devices[name] for name in chosen)
+
+
+def _within(name, prefix):
+    path = name.split(".", 1)[1] if name[:2] in ("m.", "r.", "c.", "d.", "q.") else name
+    return path == prefix or path.startswith(prefix + ".")
+
+
 def noise_figure_db(rf_input_density, baseband_output_density, conversion_gain_db, source_ohm, kelvin):
     """DSB noise figure of a frozen-LO estimate.
 

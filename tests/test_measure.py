@@ -115,3 +115,48 @@ def test_uniform_rejects_window_outside_run():
 def test_uniform_rejects_nan():
     with pytest.raises(measure.MeasureError, match="not finite"):
         measure.uniform([0, 1e-6, 2e-6], [0, math.nan, 1], 0, 2e-6, 1e-9)
+
+
+def noise_plot(values):
+    from koumix import raw
+
+    plot = raw.Plot("noise", "Noise Spectral Density Curves", False, list(values))
+    plot.data = {name: np.array([value]) for name, value in values.items()}
+    return plot
+
+
+def test_device_noise_keeps_totals_only():
+    plot = noise_plot({
+        "frequency": 4.01e8,
+        "onoise_spectrum": 5e-9,
+        "onoise_rsp": 1e-9,
+        "onoise_rsp_thermal": 1e-9,
+        "onoise.m.xrx.xtca.xmnp.msky130_fd_pr__nfet_01v8_lvt": 3e-9,
+        "onoise.m.xrx.xtca.xmnp.msky130_fd_pr__nfet_01v8_lvt.id": 2.9e-9,
+        "onoise.m.xrx.xtca.xmnp.msky130_fd_pr__nfet_01v8_lvt.1overf": 0.5e-9,
+        "onoise_r.xrx.xbqi.xr1p.x0.rbody": 2e-9,
+        "onoise_r.xrx.xbqi.xr1p.x0.rbody_1overf": 0.1e-9,
+    })
+    devices = measure.device_noise(plot)
+    assert devices == pytest.approx({
+        "rsp": 1e-18,
+        "m.xrx.xtca.xmnp.msky130_fd_pr__nfet_01v8_lvt": 9e-18,
+        "r.xrx.xbqi.xr1p.x0.rbody": 4e-18,
+    })
+    assert measure.group_noise(devices, ["rsp", "xrx.xtca"]) == pytest.approx(10e-18)
+    assert measure.group_noise(devices, ["xrx.xbqi"]) == pytest.approx(4e-18)
+
+
+def test_group_noise_does_not_take_a_longer_name():
+    devices = {"r.xrx.xtca2.xr": 1.0, "r.xrx.xtca.xr": 2.0}
+    assert measure.group_noise(devices, ["xrx.xtca"]) == 2.0
+
+
+def test_group_noise_of_an_absent_block_fails():
+    with pytest.raises(measure.MeasureError, match="xrx.xcore"):
+        measure.group_noise({"rsp": 1.0}, ["rsp", "xrx.xcore"])
+
+
+def test_device_noise_without_a_summary_fails():
+    with pytest.raises(measure.MeasureError, match="no noise of single devices"):
+        measure.device_noise(noise_plot({"frequency": 1e6, "onoise_spectrum": 1e-9, "inoise_spectrum": 1e-10}))
