@@ -8,7 +8,7 @@ typ:
 	signoff sim signoff/koumix.toml rx --corner tt
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -29,7 +29,7 @@ cloadn outn 0 2p
 
 xbq inp inn outp outn vcm ib1 ib2 vdd 0 koumix_biquad
 
-* The inputs and outputs are held at vdd until 3 us, the state a fast supply
+* the inputs and outputs are held at vdd until 3 us, the state a fast supply
 * ramp can leave behind, so the transient shows that the biquad leaves it.
 vhold hold 0 dc 0 pwl(0 1 3u 1 3.02u 0)
 shinp vdd inp hold 0 hold

@@ -20,7 +20,7 @@ xcsp outp sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcsn outn sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * cmfb pair
-* The vcm side pushes current straight into the first-stage outputs, so the loop
+* the vcm side pushes current straight into the first-stage outputs, so the loop
 * can pull a stuck output down from vdd even while the input pair is cut off.
 xmcs cmfb sense ctail ctail sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 m=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xmcrp stage1p vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58

@@ -19,19 +19,47 @@ static CMOS, and a constant-gm bias makes the gain follow a resistor ratio.
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic: the five blocks as transistors with junction areas and
+estimated wire loads, simulated by `signoff run signoff/koumix.toml` on commit ba86afd (2026-12-19),
+at the corners tt (1.5 V, 27 C), ss (1.4 V, -10 C, passives high) and ff (1.6 V, 70 C, passives low).
+No figure comes from the model or from an extracted layout yet.
 
-## Interface
+| Row | Limit | Worst | Corner | From |
+|---|---|---|---|---|
+| I/Q phase, Q leading I (rx.iq_phase_deg) | 80 to 100 deg | 89.95 deg | ss | schematic |
+| Conversion gain at 1 MHz, I and Q | 27 to 33 dB | 29.10 dB (30.66 dB highest) | ss (ff) | schematic |
+| Baseband -3 dB corner | 1.5 to 2.7 MHz | 1.593 MHz (2.487 MHz highest) | ss (ff) | schematic |
+| DSB noise figure at 1 MHz, frozen-LO estimate | 9 dB at most (7 dB stretch) | 6.61 dB | ss | schematic |
+| Image rejection without mismatch | 35 dB at least | 57.8 dB | ss | schematic |
+| Supply current at 1.5 V | 10 mA at most | 6.26 mA | tt | schematic |
+| Op-amp phase margin, 4 op-amps, differential and common mode | 45 deg at least | 63.5 deg | tt | schematic |
+| Bias start-up after a supply ramp from zero | 10 us at most | 2.14 us | ss | schematic |
+| Image rejection with mismatch, model | 90% of samples at 28 dB | not built | | |
+| Uncalibrated IIP2 with mismatch, model | 90% of samples at +35 dBm (+45 dBm stretch) | not built | | |
+| Model agreement in conversion gain | 0.5 dB at most | not built | | |
 
-| Port | Function |
-|---|---|
-| rfp, rfn | RF input, AC-coupled, driven from a 100 ohm differential source |
-| clk | 800 MHz LO clock, rail to rail, duty cycle 50 +/- 0.5%, fed through 50 ohm |
-| outip, outin, outqp, outqn | I and Q baseband outputs at VCM, 2 pF load on each |
-| vdd, vss | 1.4 to 1.6 V supply, -10 to 70 C |
+The noise figure is an estimate from .noise with the LO frozen in phase LO0, because ngspice has no
+periodic noise analysis. One run at 401 MHz refers the noise of the source, the transconductor, the
+switches and the bias to the input, and one run at 1 MHz takes the output noise of the I biquad,
+divided by the conversion gain that the same bench measures in a short transient. The frozen state
+sees no switched-capacitor resistance at the op-amp input, so the op-amp noise is underestimated.
 
-The clock's duty cycle sets the spacing of the I and Q pulses, because the master and the slave of
-the divider switch on opposite clock edges.
+The project holds its own rows beside the specification's, in the same run:
+
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| Gain equation from the transconductor's g_m per side (15.71 mS at tt) | 27 to 33 dB | 28.48 dB | ss |
+| Vds - Vdsat of the transconductor's NMOS pair | 0.15 V at least | 0.286 V | ss |
+| LO rise and fall times, 10 to 90%, at the switch gates | 125 ps at most | 81.0 ps | ss |
+| Gap between adjacent LO phases at VCM plus the switch threshold | 0 ps at least | 11.1 ps | ff |
+| Divider output with a 1.2 GHz clock | 600 MHz | 600 MHz | every corner |
+| Image rejection that the LO timing allows, clock duty 49.5% and 50.5% | 35 dB at least | 40.1 dB | tt, 49.5% |
+| Gating and driver current | 1.3 mA at most | 0.56 mA | tt |
+
+The supply current at tt splits as 2.91 mA for the transconductor, 0.20 mA for the divider, 0.56 mA
+for the gating and drivers, 2.47 mA for the four op-amps and 0.13 mA for the bias, read from the
+supply straps of each block in the same rx run. The noise bench's own conversion gain lies within
+0.01 dB of rx's at each corner. What is not built yet stands in signoff/pending.
 
 ## Commands
 
@@ -47,4 +75,29 @@ signoff/pending.
 
 ## CPU time
 
-CPUTIME
+Each simulation is one ngspice thread. The times are the wall times of the runs of the signoff run
+above, with one run a core, so they equal their CPU time within a few seconds.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| rx (3 us whole-receiver transient and its measurement) | 939 s | 895 s | 987 s |
+| noise (1.8 us gain transient and two frozen-LO .noise runs) | 603 s | 552 s | 628 s |
+| loop (eight loop-gain probes) | 7 s | 13 s | 9 s |
+| startup (20 us from a supply ramp) | 14 s | 13 s | 13 s |
+| tca | 1 s | 0 s | 1 s |
+| lo (each of three clock duty cycles) | 8 to 11 s | 8 to 10 s | 8 to 12 s |
+
+The whole signoff run took 80 CPU minutes and 16.7 minutes of wall time on 8 cores. CI adds the
+Python tests, which take under 10 s.
+
+## Interface
+
+| Port | Function |
+|---|---|
+| rfp, rfn | RF input, AC-coupled, driven from a 100 ohm differential source |
+| clk | 800 MHz LO clock, rail to rail, duty cycle 50 +/- 0.5%, fed through 50 ohm |
+| outip, outin, outqp, outqn | I and Q baseband outputs at VCM, 2 pF load on each |
+| vdd, vss | 1.4 to 1.6 V supply, -10 to 70 C |
+
+The clock's duty cycle sets the spacing of the I and Q pulses, because the master and the slave of
+the divider switch on opposite clock edges.
