@@ -87,8 +87,9 @@ above, with one run a core, so they equal their CPU time within a few seconds.
 | tca | 1 s | 0 s | 1 s |
 | lo (each of three clock duty cycles) | 8 to 11 s | 8 to 10 s | 8 to 12 s |
 
-The whole signoff run took 80 CPU minutes and 16.7 minutes of wall time on 8 cores. CI adds the
-Python tests, which take under 10 s.
+The whole signoff run took 80 CPU minutes and 16.7 minutes of wall time on 8 cores. CI (`bash
+.ci/run` in a fresh clone of commit 7c75acd with an empty HOME) took 16.5 minutes of wall time and
+77 CPU minutes, of which the Python tests took 6 s.
 
 ## Interface
 
@@ -101,3 +102,7 @@ Python tests, which take under 10 s.
 
 The clock's duty cycle sets the spacing of the I and Q pulses, because the master and the slave of
 the divider switch on opposite clock edges.
+
+The baseband common mode vcm is 0.3 vdd from a resistor divider in the bias block, which is 0.45 V
+at 1.5 V, 0.42 V at 1.4 V and 0.48 V at 1.6 V. Tying it to the supply keeps the headroom of the
+op-amps' PMOS inputs and the gate drive of the switches at 1.4 V.
