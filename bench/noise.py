@@ -8,9 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from koumix import measure, raw  # noqa: E402
+from koumix import measure, raw, rx_post  # noqa: E402
 
-LO_HZ = 400e6
 OFFSET_HZ = 1e6
 WINDOW_S = (0.8e-6, 1.8e-6)
 SOURCE_OHM = 100.0
@@ -44,12 +43,10 @@ def simulate(path, folder):
 
 def own_gain_db(folder):
     plot = raw.last(folder / "tone.raw", "transient")
-    time = plot["time"]
-    start, stop = WINDOW_S
-    grid, rf = measure.uniform(time, plot["v(rfp)"] - plot["v(rfn)"], start, stop, 5e-12)
-    reference = measure.phasor(grid, rf, LO_HZ + OFFSET_HZ)
-    grid, baseband = measure.uniform(time, plot["v(outip)"] - plot["v(outin)"], start, stop, 100e-12)
-    return measure.gain_db(measure.phasor(grid, baseband, OFFSET_HZ), reference)
+    rf_hz = rx_post.LO_HZ + OFFSET_HZ
+    reference = measure.pair_phasors(plot, "v(rfp)", "v(rfn)", WINDOW_S, rx_post.RF_STEP_S, [rf_hz])[rf_hz]
+    baseband = measure.pair_phasors(plot, "v(outip)", "v(outin)", WINDOW_S, rx_post.BASEBAND_STEP_S, [OFFSET_HZ])
+    return measure.gain_db(baseband[OFFSET_HZ], reference)
 
 
 def spot(folder, name):

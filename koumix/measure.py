@@ -37,6 +37,12 @@ def phasor(time, value, frequency):
     return 2 * np.mean(np.asarray(value) * np.exp(-2j * np.pi * frequency * time))
 
 
+def pair_phasors(plot, positive, negative, window, step, frequencies):
+    """Phasors of the voltage between two saved nodes at each frequency, over the window (start, stop)."""
+    grid, value = uniform(plot["time"], plot[positive] - plot[negative], *window, step)
+    return {frequency: phasor(grid, value, frequency) for frequency in frequencies}
+
+
 def gain_db(output, reference):
     """20 log of the ratio of two tone amplitudes."""
     if abs(reference) == 0 or abs(output) == 0:

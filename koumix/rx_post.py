@@ -18,16 +18,12 @@ BASEBAND_STEP_S = 100e-12
 
 def figures(plot):
     """Every figure of the run, from one transient plot."""
-    time = plot["time"]
-    start, stop = WINDOW_S
-    grid, rf = measure.uniform(time, plot["v(rfp)"] - plot["v(rfn)"], start, stop, RF_STEP_S)
-    reference = {tone: measure.phasor(grid, rf, LO_HZ + tone) for tone in TONES_HZ}
-
-    channels = {}
-    for channel in ("i", "q"):
-        difference = plot[f"v(out{channel}p)"] - plot[f"v(out{channel}n)"]
-        grid, baseband = measure.uniform(time, difference, start, stop, BASEBAND_STEP_S)
-        channels[channel] = {tone: measure.phasor(grid, baseband, tone) for tone in TONES_HZ}
+    rf = measure.pair_phasors(plot, "v(rfp)", "v(rfn)", WINDOW_S, RF_STEP_S, [LO_HZ + tone for tone in TONES_HZ])
+    reference = {tone: rf[LO_HZ + tone] for tone in TONES_HZ}
+    channels = {
+        channel: measure.pair_phasors(plot, f"v(out{channel}p)", f"v(out{channel}n)", WINDOW_S, BASEBAND_STEP_S, TONES_HZ)
+        for channel in ("i", "q")
+    }
 
     found = {}
     for channel, tones in channels.items():
@@ -39,6 +35,8 @@ def figures(plot):
     found["iq_phase_deg"] = measure.quadrature_phase_deg(channels["i"][SPOT_HZ], channels["q"][SPOT_HZ])
     found["ir_db"] = measure.image_rejection_db(channels["i"][SPOT_HZ], channels["q"][SPOT_HZ])
 
+    time = plot["time"]
+    start, stop = WINDOW_S
     inside = (time >= start) & (time <= stop)
     found["idd_ma"] = -average(time[inside], plot["i(vsupply)"][inside]) * 1e3
     for block in ("tca", "div", "core", "bb", "bias"):
