@@ -50,13 +50,12 @@ def own_gain_db(folder):
 
 
 def spot(folder, name):
-    """Total output density, the gain to the output squared, and each device's output density."""
+    """The power gain from the source to the output, and each device's output density."""
     plot = raw.last(folder / name, "noise spectral")
     output, referred = plot["onoise_spectrum"], plot["inoise_spectrum"]
     if output.size != 1:
         raise measure.MeasureError(f"{name} holds {output.size} points, not one")
-    total = float(abs(output[0])) ** 2
-    return total, total / float(abs(referred[0])) ** 2, measure.device_noise(plot)
+    return (abs(output[0]) / abs(referred[0])) ** 2, measure.device_noise(plot)
 
 
 def main():
@@ -66,10 +65,10 @@ def main():
         simulate(deck("tone", "noise_tone.sp", folder), folder)
         gain = own_gain_db(folder)
         simulate(deck("frozen", "noise_frozen.sp", folder), folder)
-        _, rf_gain, rf_devices = spot(folder, "rf_noise.raw")
+        rf_gain, rf_devices = spot(folder, "rf_noise.raw")
         rf_input = measure.group_noise(rf_devices, RF_PARTS) / rf_gain
         source_share = measure.group_noise(rf_devices, SOURCE) / rf_gain
-        _, _, bb_devices = spot(folder, "bb_noise.raw")
+        _, bb_devices = spot(folder, "bb_noise.raw")
         baseband = measure.group_noise(bb_devices, BASEBAND_PARTS)
         figure = measure.noise_figure_db(rf_input, baseband, gain, SOURCE_OHM, kelvin)
     except (RuntimeError, raw.RawError, measure.MeasureError) as error:
