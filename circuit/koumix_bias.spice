@@ -3,7 +3,7 @@
 * constant-gm core, 25 uA a branch
 * m1 matches the transconductor pair in type, length and current density, so the pair gm follows 1/rb
 xm1 ng ng vss vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.25 ad=0.957 as=0.957 pd=7.18 ps=7.18
-xm2 pg ng ns vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.25 m=4 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xm2 pg ng ns vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.25 m=4 mult=4 ad=0.957 as=0.957 pd=7.18 ps=7.18
 xrb ns vss vss sky130_fd_pr__res_high_po_0p69 l=4.65
 xm3 ng pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm4 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -20,15 +20,15 @@ xmsense su ng vss vss sky130_fd_pr__nfet_01v8_lvt w=3.3 l=0.25 ad=0.957 as=0.957
 xmsu pg su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * transconductor bias, sourced
-xm5 ib_tca pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm5 ib_tca pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * op-amp biases, sunk
 xm6 nm pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm7 nm nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm8 ib_op1 nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm9 ib_op2 nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm10 ib_op3 nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm11 ib_op4 nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm7 nm nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm8 ib_op1 nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm9 ib_op2 nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm10 ib_op3 nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm11 ib_op4 nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vcm divider, 3 of 10 units
 * vcm scales with the supply on purpose, to keep headroom for the op-amp pmos inputs and the switch drive at 1.4 V

@@ -65,14 +65,15 @@ xs90n rfn lo90 bqn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=5.8 as=5.8 pd=
 xs270p rfp lo270 bqn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=5.8 as=5.8 pd=42.3 ps=42.3
 xs270n rfn lo270 bqp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=5.8 as=5.8 pd=42.3 ps=42.3
 
-* shunt capacitors
+* shunt capacitors, 22.3 um units
 * the lo harmonics of the rf current arrive in differential mode, so most of the capacitance
 * sits across each pair: 4 pF across and 2 pF to vss load each op-amp input with 10 pF in
-* differential mode and 2 pF in common mode, 20 ohm at the 800 MHz harmonic
-xci bip bin sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
-xcq bqp bqn sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
-xcbip bip vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xcbin bin vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xcbqp bqp vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xcbqn bqn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* differential mode and 2 pF in common mode, 20 ohm at the 800 MHz harmonic.
+* one unit size for all sixteen, under the 30 um that the layout generator draws
+xci bip bin sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4 mult=4
+xcq bqp bqn sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4 mult=4
+xcbip bip vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=2 mult=2
+xcbin bin vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=2 mult=2
+xcbqp bqp vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=2 mult=2
+xcbqn bqn vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=2 mult=2
 .ends koumix_core
