@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: typ check deps test signoff pending mc core model datasheet clean
+.PHONY: typ check deps test signoff pending mc core crossed model datasheet clean
 
 typ:
 	signoff sim signoff/koumix.toml rx --corner tt
@@ -13,16 +14,25 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
+signoff: deps core
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: test signoff pending
+check: test core signoff pending
 
-mc core model datasheet:
+core:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/koumix_core.tcl </dev/null
+	test -s build/core/koumix_core.gds
+
+# a missed row still leaves its values, and the table records it
+crossed: deps
+	-signoff run -j 2 crossed/koumix_crossed.toml
+	$(PYTHON) -m koumix.tables crossed crossed/koumix_crossed.toml build/signoff/koumix_crossed/spec/values.csv doc/crossed_corners.rst
+
+mc model datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 

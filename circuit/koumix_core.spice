@@ -70,8 +70,12 @@ xs270n rfn lo270 bqp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=5.8 as=5.8 p
 * sits across each pair: 4 pF across and 2 pF to vss load each op-amp input with 10 pF in
 * differential mode and 2 pF in common mode, 20 ohm at the 800 MHz harmonic.
 * one unit size for all sixteen, under the 30 um that the layout generator draws
-xci bip bin sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4 mult=4
-xcq bqp bqn sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4 mult=4
+* the across units come in two halves of opposite plate order, so that bip and bin see the
+* same bottom-plate capacitance to the substrate
+xcia bip bin sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=2 mult=2
+xcib bin bip sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=2 mult=2
+xcqa bqp bqn sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=2 mult=2
+xcqb bqn bqp sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=2 mult=2
 xcbip bip vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=2 mult=2
 xcbin bin vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=2 mult=2
 xcbqp bqp vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=2 mult=2

@@ -106,4 +106,6 @@ Second review
        clock duty error adds 1.8 degrees of quadrature error.
      - costs image rejection
      - The clock's duty cycle is part of the interface, within 50 +/- 0.5%.
-     - Not measured yet: image rejection at both ends of the duty range.
+     - The project row lo_duty_image_rejection holds the image rejection that the LO timing
+       allows at 49.5% and 50.5% clock duty to 35 dB at every corner, and core.toml holds the
+       same figure on the extracted core (core_lo_image_rejection).
