@@ -32,7 +32,13 @@ crossed: deps
 	-signoff run -j 2 crossed/koumix_crossed.toml
 	$(PYTHON) -m koumix.tables crossed crossed/koumix_crossed.toml build/signoff/koumix_crossed/spec/values.csv doc/crossed_corners.rst
 
-mc model datasheet:
+# a row that misses still leaves every sample's figures, and the table records them
+mc: deps core
+	-signoff sim signoff/koumix.toml mc_ir mc_iip2 --corner $(CORNER) --samples 20 --out build/signoff/mc_$(CORNER)
+	$(PYTHON) -m koumix.tables mc build/signoff/mc_$(CORNER) $(CORNER) doc/mc_$(CORNER).rst
+	if [ "$(CORNER)" = tt ]; then $(PYTHON) bench/mc_ir_rx.py --seeds 1 2 3 --record doc/mc_ir_against_rx.txt; fi
+
+model datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 

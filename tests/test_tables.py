@@ -57,3 +57,39 @@ def test_garbled_and_missing_values_fail(tmp_path):
     values.write_text("name;number\n")
     with pytest.raises(tables.TableError, match="not a values file"):
         tables.read_values(values)
+
+
+def mismatch_folder(folder, image, iip2):
+    for bench, values in (("mc_ir", image), ("mc_iip2", iip2)):
+        for sample, lines in values.items():
+            run = folder / "spec" / bench / f"tt_vdd_1.4_sample_{sample}"
+            run.mkdir(parents=True)
+            (run / "command.log").write_text(lines)
+    return folder
+
+
+def test_mismatch_table_and_spread(tmp_path):
+    image = {sample: f"ir_db = {30 + sample}\nir_ok = 1\n" for sample in range(1, 11)}
+    iip2 = {sample: f"iip2_i_dbm = {40 + sample}\niip2_q_dbm = {60 - sample}\niip2_dbm = {min(40 + sample, 60 - sample)}\n"
+            for sample in range(1, 11)}
+    text = tables.mismatch(mismatch_folder(tmp_path, image, iip2), "tt")
+    rows = [line.strip() for line in text.splitlines()]
+    first = rows.index("* - 1")
+    assert rows[first + 1:first + 5] == ["- 31.00", "- 41.00", "- 59.00", "- 41.00"]
+    spread = rows.index("* - Image rejection (dB)", first)
+    assert rows[spread + 1:spread + 3] == ["- 35.50", "- 31.90"]
+
+
+def test_mismatch_needs_both_benches_on_the_same_samples(tmp_path):
+    folder = mismatch_folder(tmp_path, {1: "ir_db = 30\n", 2: "ir_db = 31\n"}, {1: "iip2_i_dbm = 40\niip2_q_dbm = 40\niip2_dbm = 40\n"})
+    with pytest.raises(tables.TableError, match="different samples"):
+        tables.mismatch(folder, "tt")
+
+
+def test_mismatch_fails_on_a_garbled_or_missing_figure(tmp_path):
+    folder = mismatch_folder(tmp_path, {1: "ir_db = thirty\n"}, {1: "iip2_dbm = 40\n"})
+    with pytest.raises(tables.TableError, match="unreadable"):
+        tables.mismatch(folder, "tt")
+    folder = mismatch_folder(tmp_path / "other", {1: "ir_db = 30\n"}, {1: "iip2_dbm = 40\n"})
+    with pytest.raises(tables.TableError, match="iip2_i_dbm"):
+        tables.mismatch(folder, "tt")
