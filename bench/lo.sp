@@ -18,10 +18,6 @@ xdiv clk ph0 ph90 ph180 ph270 vdd_div 0 koumix_divider
 xcore ph0 ph90 ph180 ph270 rfp rfn bip bin bqp bqn vdd_core 0 koumix_core
 
 * wire loads as at the top level
-cw0 ph0 0 15f
-cw90 ph90 0 15f
-cw180 ph180 0 15f
-cw270 ph270 0 15f
 cwrfp rfp 0 40f
 cwrfn rfn 0 40f
 cwbip bip 0 30f

@@ -22,12 +22,10 @@ rsupply_core vdd vdd_core sky130_fd_pr__res_generic_m4 w=20 l=200
 rsupply_bb vdd vdd_bb sky130_fd_pr__res_generic_m4 w=20 l=200
 
 * estimated wire loads between blocks
+* the core's drawn phase buses reach from its edge to every gating input, so its extraction
+* carries the phase wiring and no estimate stands in for it here
 cw_rfip rfip vss 40f
 cw_rfin rfin vss 40f
-cw_ph0 ph0 vss 15f
-cw_ph90 ph90 vss 15f
-cw_ph180 ph180 vss 15f
-cw_ph270 ph270 vss 15f
 cw_bip bip vss 30f
 cw_bin bin vss 30f
 cw_bqp bqp vss 30f

@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had only the specification, the plan
-and the locked limits, and it was reviewed a second time later by reading alone. The table keeps
-each finding that held, with its failing case, its severity, the fix and the test or run that
-covers it. A cover that is not built yet says so, and the item stands in signoff/pending.
+and the locked limits. It was reviewed a second time by reading alone, and a third time before the
+mismatch runs and the drawn core. The tables keep each finding that held, with its failing case,
+its severity, the fix and the test or run that covers it. A cover that is not built yet says so,
+and the item stands in signoff/pending.
 
 First review
 ------------
@@ -55,7 +56,10 @@ First review
        the window.
      - costs margin
      - Biquad MIM units of 20 um square or larger.
-     - rx.f3db_mhz at ss and ff; the off-lock pairings are not run yet.
+     - rx.f3db_mhz at ss and ff. make crossed runs the off-lock pairings: the whole receiver reads
+       1.42 MHz with fast transistors and high passives at 70 C and 1.4 V and 2.71 MHz with slow
+       transistors and low passives at -10 C, both outside the window, so the pairing stands in
+       signoff/pending (Crossed corners).
    * - 7
      - The mismatch runs at the plan's rates take the CI past its time aim.
      - costs the CI time aim
@@ -98,9 +102,11 @@ Second review
      - The binding rows are held on the schematic only, so a drawn core that adds quadrature error
        still signs off.
      - blocks the extracted-core rows
-     - The analog configuration of the drawn core repeats conversion gain, bandwidth, noise figure,
-       image rejection and supply current on the whole receiver with the extracted core.
-     - Not built yet: the drawn core and its configuration.
+     - The drawn core is given its layout in the receiver's configuration, so every bench there
+       (rx, noise and the mismatch benches included) simulates the extracted core, and every
+       binding row is held with it.
+     - signoff run signoff/koumix.toml, whose rows read "on the extracted" layout of koumix_core;
+       signoff/core.toml adds DRC, LVS and extraction.
    * - 4
      - In a master-slave divider the I and Q phases change on opposite clock edges, so each 1% of
        clock duty error adds 1.8 degrees of quadrature error.
@@ -109,3 +115,64 @@ Second review
      - The project row lo_duty_image_rejection holds the image rejection that the LO timing
        allows at 49.5% and 50.5% clock duty to 35 dB at every corner, and core.toml holds the
        same figure on the extracted core (core_lo_image_rejection).
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - A slope check of 12 +/- 1 dB on the raw shifts holds only while the error common to both
+       levels lies well under the -35 dBm shift, so it fails exactly the good channels near the
+       floor and also rejects a linear residue that the two-level formula removes.
+     - blocks the IIP2 row
+     - The slope is checked only on a channel reading at least 20 dB under the floor. A quieter
+       channel is a lower bound of the floor less 20 dB and is never a failed sample.
+     - tests/test_iip2.py (test_channel_over_floor_sized_error_passes,
+       test_linear_residue_does_not_fail_a_sample, test_loud_channel_must_grow_12_db) and the
+       project row iip2_floor.
+   * - 10
+     - A mismatch sample of the whole receiver costs 20 minutes or more if it copies the rx bench,
+       and a reltol set for every simulation doubles every bench.
+     - costs the CI time aim
+     - 8 CPU minutes a sample at most, the gain from the model's own block runs, tolerances only in
+       the bench's own deck, minutes set on the bench.
+     - The CPU time of every bench in the README.
+   * - 11
+     - A core fault planted in the schematic alone changes nothing once the extracted core is
+       simulated, and a layout fault without a rebuild checks the old GDS.
+     - fails the faults check
+     - Each core fault patches the schematic and the layout script together and has
+       build = "make core".
+     - signoff's faults check: tests/faults/gating_driver.patch must fail image_rejection_model and
+       tests/faults/shunt_contact.patch must fail lvs of the drawn core.
+   * - 12
+     - Phase errors from pulse centres at half supply are 2.5 dB optimistic or 5.7 dB pessimistic,
+       because a current-driven quad hands each channel the current between switch-off instants.
+     - costs margin on image_rejection_model
+     - Errors from the switching instants at VCM + Vth and the biquads' I/Q mismatch at 1 MHz. The
+       equation now also solves the RF port, because a long gap before a switch-on loses charge in
+       the transconductor's output resistance (Design failures, Window model blind to a late
+       switch-on).
+     - tests/test_image.py (test_late_lo90_switch_off gives 44.04 dB, test_rising_edge_leaves_the_result,
+       test_port_ignores_a_rising_edge_only_without_leak) and bench/mc_ir_rx.py against rx on three
+       seeds.
+   * - 13
+     - Magic's generator clamps cap_mim_m3_1 at 30 um a side, so the 44.6 um and 31.5 um shunt
+       capacitors would be drawn smaller than their schematic.
+     - blocks the drawn core
+     - Every drawn MIM is a unit of 22.3 um in the schematic.
+     - lvs of the drawn core in signoff/core.toml.
+   * - 14
+     - An array written with m = N alone draws one unit's mismatch for the whole array.
+     - distorts both mismatch rows
+     - Every m = N on a kit device or passive also carries mult = N.
+     - bench/array_mismatch.sp: 4.05 mV of gate-voltage spread with m alone, 0.90 mV with mult
+       (Design failures, Array mismatch drawn once for the whole array).

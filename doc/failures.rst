@@ -91,3 +91,139 @@ common mode to come within 10 mV of vcm, and the CMFB leaves a static error of 1
 op-amps had settled at 1.1 us. The bench now times each common mode against its own final value
 (1 mV) and fails a final value more than 30 mV from vcm, which is far below the offset of a latched
 op-amp.
+
+Array mismatch drawn once for the whole array
+---------------------------------------------
+
+Every array was first written with m = N alone. The kit scales each device's mismatch draw by
+1/sqrt(l w mult), and m does not set mult, so an array drew the mismatch of a single unit. In
+bench/array_mismatch.sp (thirty diode-connected copies of the transconductor's 30-unit pair at
+1.44 mA each, tt_mm, seed 7, one operating point) the gate voltages spread by 4.05 mV with m
+alone and by 0.90 mV with m = 30 and mult = 30, close to the ratio sqrt(30). Every array on a kit
+device or passive now carries mult = N beside m = N. Devices that must mismatch independently,
+such as the eight switches of the quads, stay separate instances.
+
+Shunt capacitors wider than the layout generator
+------------------------------------------------
+
+The core's shunt capacitors were single MIMs of 44.6 um and 31.5 um a side. Magic's generator
+draws cap_mim_m3_1 at 30 um a side at most and clamps a larger size with only a message, so the
+drawn core would have held less capacitance than its schematic. All sixteen are now units of
+22.3 um, four across each baseband pair and two from each baseband node to vss, which keeps
+3.98 pF across each pair and 1.99 pF to vss.
+
+Unshielded phase buses in the drawn core
+----------------------------------------
+
+The first drawn core ran the four phase buses side by side on metal3 at 0.4 um spacing, 122 um
+long. Adjacent buses coupled by 12.1 fF, and ph90 and ph180 had two switching neighbours where ph0
+and ph270 had one. The extracted core's LO pulses came out 484, 499, 507 and 557 ps wide at the ss
+corner with a 49.5% clock, and the image rejection that the LO timing allows fell to 31.1 dB
+against the 35 dB of the row (40.9 dB on the schematic). Every net inside the core matched its
+mirror image within 0.3 fF, so the buses were the only asymmetry. Grounded shields between the
+buses took the phase-to-phase coupling below 0.7 fF and gave 35.5 dB, but each bus then carried
+33 fF, and the divider's output edges slowed from 190 ps to 454 ps (10 to 90%). The buses are now
+0.4 um wide with 1.2 um to each shield, 23 fF a phase, and the worst case reads 37.9 dB.
+
+Via cut rounded below its minimum
+---------------------------------
+
+The first extracted core did not match its schematic on the four nand2 mid nodes. The via2 on the
+mid node's track was centred on a point between two grid steps, so its 0.28 um side rounded to
+0.275 um, under Magic's 0.28 um minimum, and no cut was written to the GDS. Magic's DRC of the
+GDS does not see a missing cut. The layout script now puts every via centre on the 5 nm grid
+before it draws the cut.
+
+MIM top-plate contact on the plate
+----------------------------------
+
+The first drawn capacitor array put each via4 to the metal5 trunks on the unit's top plate and left
+3 um between columns. Magic refuses a via4 in the top cell over the generator's MIM contact in the
+unit cell (the two contacts overlap between cells), and the kit keeps a MIM 1.34 um from unrelated
+metal3 (capm.11), which the channel trunks broke. Each top plate now reaches its via4 through a
+metal4 stub just outside the plate, the rows are 25 um apart and the channels 4 um wide.
+
+Threshold replica stalled the mismatch transient
+------------------------------------------------
+
+The first mc_ir deck kept the switch-threshold replica (a 40 um switch held at 100 nA per square by
+a gain-of-200 loop) live through its transient. The transient stopped at 7.2 ns of 15 ns with
+"Timestep too small", and ngspice still exited with status zero, so the bench went on to read a
+short run. The replica is now read in an operating point and switched off before the transient, as
+in the lo bench. The bench fails on that message, and the reader fails on a transient that ends
+before its stop time.
+
+Window model blind to a late switch-on
+--------------------------------------
+
+The planted gating-driver fault makes LO90's last driver stage ten times too small. At tt and
+1.4 V its pulse rises in 440 ps and falls in 277 ps (10 to 90%) and peaks at 1.32 V, but because it
+starts to fall from that lower peak, its switch-off at VCM + Vth moves only about 6 ps. The
+switch-off window model reads 31.5 to 62.6 dB over the 20 mismatch samples with the fault (32.1 to
+62.5 dB without it), so image_rejection_model still holds at a mean of 1 and the fault is not
+caught. The whole-receiver transient of the same fault without mismatch reads 22.2 dB, with the Q
+gain 1.24 dB under the I gain and Q leading I by 93.6 degrees. LO90 now closes about 280 ps after
+LO0 opens, against 62 ps in the nominal part, and much of the RF charge of that gap leaks away at
+the RF port before it reaches the Q channel.
+
+With the across capacitors still one array a pair, on three mismatch seeds at tt and 1.4 V the
+switch-off model read 38.96, 46.99 and 44.00 dB
+against 37.31, 47.28 and 43.21 dB from the rx transient of the same draws, so one seed missed the
+1 dB aim by 0.65 dB.
+
+The model now solves the RF port itself. One side of the port is the capacitance and the
+transconductor's output resistance that an AC run with every switch off gives (about 1.1 kOhm and
+340 fF at tt, a time constant near 380 ps), and each switch is a conductance that grows with its
+gate voltage above VCM + Vth, scaled by the on-resistance of a replica switch at full drive. The
+port's periodic steady state under a unit RF current gives each phase's share, so the charge of a
+gap, its loss in the output resistance and the loss of a weakly driven switch all count, and the
+rising edges enter. With the fault, three samples read 23.4 to 27.5 dB (Q gain 0.7 to 1.1 dB
+under I), so image_rejection_model fails as it must. On the clean circuit the three seeds read
+36.81, 55.90 and 44.37 dB against 36.56, 56.67 and 44.59 dB from rx (bench/mc_ir_rx.py on the
+schematic, tt_mm, 1.4 V), within 0.8 dB.
+
+Across capacitors with every bottom plate on one node
+-----------------------------------------------------
+
+The first drawn core put bip (bqp) on the top plate of all four across units of a pair, so bin
+(bqn) carried their four bottom plates and the metal3 channel that joined them. The extracted
+core gave bip 406 fF and bin 448 fF in all, 111 and 154 fF of it to vss. The across capacitance of
+each pair is now two halves of opposite plate order, and each column holds one unit of each half,
+so the array stays common-centroid. The bottom plates of the across units no longer share a
+channel. Each goes up into the row gap beside its unit's top-plate stub and through via3 and via4
+to the metal5 trunk of the other node. The extracted core now gives bip and bqp 426.7 fF and bin
+and bqn 422.7 fF, of which 132.2 and 128.6 fF are to vss.
+
+Wide-metal spacing at the bottom-plate pads
+-------------------------------------------
+
+The first metal4 pads of those bottom-plate stacks were 0.345 um from the unit's top-plate metal4,
+which is 22 um wide. Metal4 wider than 3 um needs 0.4 um to other metal4 (m4.5ab in the KLayout
+deck, met4.5b in Magic), and both DRCs failed at the eight across units. The pads now start
+0.445 um above the top plate, and the metal5 trunks run 0.2 um further up to enclose the top
+row's via4.
+
+IIP2 floor at the default time-step tolerance
+---------------------------------------------
+
+The first mc_iip2 deck ran at reltol = 1e-3 with ngspice's other tolerances at their defaults. Its
+50 ns means of the differential outputs wandered by 10 to 20 uV between runs that differed only in
+the time-step pattern, and the run without mismatch at tt and 1.4 V read a floor of +52 dBm, under
+the +55 dBm that the plan asks of the floor. A reltol of 1e-4 only halved the wander for 1.6 times
+the CPU. The wander follows the truncation-error control: at reltol = 1e-3 with trtol = 1 the first
+level agreed within about 1 uV with a run at reltol = 1e-5. The bench's own deck now sets trtol = 1,
+for about a third more CPU. The floor then reads +82.5 dBm, and +70 to +91 dBm in three more runs
+whose time-step patterns differ (the schedule one beat period later, a 19 ps step limit, an earlier
+reference window).
+
+Reference window inside the start-up transient
+----------------------------------------------
+
+The first mismatch samples read the reference window at 0.35 us. The operating point is solved with
+the LO frozen, and the differential outputs of a mismatch sample start 2 to 23 mV away from where
+they settle once the LO runs. The biquads settle from there with their 114 ns envelope and
+overshoot, so the reference window sat up to 1 mV off. The raw shifts then grew by -21 to -4 dB
+between the two levels instead of 12 dB, and every channel failed its slope check. The second-order
+part was right all along, because it uses only the two blocker windows: sample 2 read the same a2
+against a run of the same draws without blocker. The reference window now starts at 1.0 us, where
+the output of those samples lies within 3 uV of its final value.
