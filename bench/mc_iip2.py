@@ -17,13 +17,15 @@ from koumix import iip2, measure, raw  # noqa: E402
 
 CELLS = ["koumix_biquad", "koumix"]
 
-# the project row iip2_floor holds this bench without mismatch to this reading
-FLOOR_DBM = 65.0
+# the project row iip2_floor holds this bench without mismatch to this reading. the schematic
+# read +82 dBm, but the extracted core reads about +65 dBm, which can't resolve the +45 dBm stretch
+FLOOR_DBM = 55.0
 
 SCHEDULE = iip2.SCHEDULE
 
 # with the default trtol of 7 the window means wander by 10 to 20 uV with the time-step pattern and
-# the floor reads about +52 dBm; trtol = 1 reads +70 dBm or more for about a third more CPU
+# the floor reads about +52 dBm on the schematic; trtol = 1 reads +70 dBm or more for about a third
+# more CPU
 OPTIONS = ".option reltol=1e-3 trtol=1"
 
 SAVED = ["v(outip)", "v(outin)", "v(outqp)", "v(outqn)", "v(xrx.rfip)", "v(xrx.rfin)"]
