@@ -28,7 +28,7 @@ core:
 	test -s build/core/koumix_core.gds
 
 # a missed row still leaves its values, and the table records it
-crossed: deps
+crossed: deps core
 	-signoff run -j 2 crossed/koumix_crossed.toml
 	$(PYTHON) -m koumix.tables crossed crossed/koumix_crossed.toml build/signoff/koumix_crossed/spec/values.csv doc/crossed_corners.rst
 

@@ -227,3 +227,35 @@ between the two levels instead of 12 dB, and every channel failed its slope chec
 part was right all along, because it uses only the two blocker windows: sample 2 read the same a2
 against a run of the same draws without blocker. The reference window now starts at 1.0 us, where
 the output of those samples lies within 3 uV of its final value.
+
+IIP2 with mismatch
+------------------
+
+Uncalibrated IIP2 with mismatch misses its row. Each figure below is the worse channel of a
+sample at tt and 1.4 V from mc_iip2, with the same seeds in every run so that the runs pair up.
+On the schematic the first three samples read +35.5, +28.9 and +31.6 dBm. With the extracted
+core (signoff sim of mc_iip2 with 5 samples on commit c11b971) they read +33.6, +35.4, +23.3,
++49.7 and +35.3 dBm, and the row's share is 0.4 against 0.9.
+
+Single mismatches planted in the nominal schematic ranked the mechanisms. A 2 mV input offset on
+both op-amp 1 gave +48 dBm (I) and +56 dBm (Q), and a 1% wider input device +54 and +60 dBm. A
+2 mV threshold step on one switch gave +64 and +75 dBm, a 1% wider second-stage device +74 and
++91 dBm, and 6 fF more on LO0 +93 and +97 dBm. The kit's threshold mismatch for pfet_01v8_lvt
+(10.9 mV um over the square root of the gate area) gives op-amp 1's 30 um2 input devices 2.0 mV
+each, so op-amp 1's offset against the blocker residue at the virtual ground is the largest
+mechanism found. The residue falls with op-amp 1's loop gain at 20 MHz, and the DC term goes with
+the offset times the square of the residue.
+
+Attempt 1 ran op-amp 1 of both channels at twice its bias current (ib_op1 and ib_op3 at 40 uA,
+1.2 mA more in all), which doubles its gain-bandwidth. The same five samples read +43.2, +44.9,
++32.0, +46.7 and +42.7 dBm (share 0.6), and the worst phase margin rose to 70.9 degrees. Attempt
+2 added four times the input-pair area (l = 1 um, m = 12) to attempt 1 for half the offset. Its
+samples read +42.2, +41.9 and +52.9 dBm where they finished, no clear gain over attempt 1.
+
+Neither attempt is in the circuit, because the bench can't resolve them yet. Without mismatch
+the extracted core reads a floor of +64.9 dBm, and attempt 1's nominal part reads +42.1 dBm with
+shifts that do not grow as the square of the level. The nominal outputs show why: each ramp
+leaves a transient of 100 to 300 uV whose tail still moves the 50 ns window means by 5 to 15 uV
+when the 350 ns settling ends, and the second step starts before the first has decayed, so the
+rings no longer cancel in a2. The bench needs a longer settling within its 8 CPU minutes, or a
+measured tail, before the attempts are run over 20 samples. A third attempt is not made yet.
