@@ -19,24 +19,33 @@ static CMOS, and a constant-gm bias makes the gain follow a resistor ratio.
 
 ## Results
 
-Every figure below comes from the schematic: the five blocks as transistors with junction areas and
-estimated wire loads, simulated by `signoff run signoff/koumix.toml` on commit ba86afd (2026-12-19),
-at the corners tt (1.5 V, 27 C), ss (1.4 V, -10 C, passives high) and ff (1.6 V, 70 C, passives low).
-No figure comes from the model or from an extracted layout yet.
+Every figure below comes from `make check` on commit 5a3070a (2026-12-20), which ran `signoff run
+signoff/koumix.toml` at the corners tt (1.5 V, 27 C), ss (1.4 V, -10 C, passives high) and ff
+(1.6 V, 70 C, passives low). In that run the mixer core is simulated as extracted from its drawn
+layout (capacitance only), and the other blocks as schematics with junction areas and estimated
+wire loads between blocks. signoff's table calls the rows "met on the schematic" because four of
+the five cells are schematics. The two mismatch rows are taken through the model's equations in
+koumix/ from short transistor runs of every sample. The Verilog-A model is not built yet.
 
 | Row | Limit | Worst | Corner | From |
 |---|---|---|---|---|
-| I/Q phase, Q leading I (rx.iq_phase_deg) | 80 to 100 deg | 89.95 deg | ss | schematic |
-| Conversion gain at 1 MHz, I and Q | 27 to 33 dB | 29.10 dB (30.66 dB highest) | ss (ff) | schematic |
-| Baseband -3 dB corner | 1.5 to 2.7 MHz | 1.593 MHz (2.487 MHz highest) | ss (ff) | schematic |
-| DSB noise figure at 1 MHz, frozen-LO estimate | 9 dB at most (7 dB stretch) | 6.61 dB | ss | schematic |
-| Image rejection without mismatch | 35 dB at least | 57.8 dB | ss | schematic |
-| Supply current at 1.5 V | 10 mA at most | 6.26 mA | tt | schematic |
-| Op-amp phase margin, 4 op-amps, differential and common mode | 45 deg at least | 63.5 deg | tt | schematic |
-| Bias start-up after a supply ramp from zero | 10 us at most | 2.14 us | ss | schematic |
-| Image rejection with mismatch, model | 90% of samples at 28 dB | not built | | |
-| Uncalibrated IIP2 with mismatch, model | 90% of samples at +35 dBm (+45 dBm stretch) | not built | | |
+| I/Q phase, Q leading I (rx.iq_phase_deg) | 80 to 100 deg | 89.98 deg | ss | extracted core |
+| Conversion gain at 1 MHz, I and Q | 27 to 33 dB | 29.05 dB (30.70 dB highest) | ss (ff) | extracted core |
+| Baseband -3 dB corner | 1.5 to 2.7 MHz | 1.600 MHz (2.493 MHz highest) | ss (ff) | extracted core |
+| DSB noise figure at 1 MHz, frozen-LO estimate | 9 dB at most (7 dB stretch) | 6.63 dB | ss | extracted core |
+| Image rejection without mismatch | 35 dB at least | 54.8 dB | ff | extracted core |
+| Supply current at 1.5 V | 10 mA at most | 6.40 mA | tt | extracted core |
+| Op-amp phase margin, 4 op-amps, differential and common mode | 45 deg at least | 63.3 deg | tt | extracted core |
+| Bias start-up after a supply ramp from zero | 10 us at most | 2.14 us | ss | extracted core |
+| Image rejection with mismatch, 20 samples at tt and 1.4 V | 90% of samples at 28 dB | 100% (34.4 dB lowest, 40.5 dB median) | tt | model equation |
+| Uncalibrated IIP2 with mismatch, 20 samples at tt and 1.4 V | 90% of samples at +35 dBm (+45 dBm stretch) | not met: 8 of the 18 samples that finished (+23.3 dBm lowest, +34.7 dBm median) | tt | model equation |
 | Model agreement in conversion gain | 0.5 dB at most | not built | | |
+
+Two of the twenty IIP2 samples ran past the 15 minutes that the bench then allowed, while another
+configuration shared the machine, so the row read "not measured". Each sample takes 9.7 to 11.5 CPU
+minutes with the extracted core, against the 8 minutes planned, and the bench now allows 30. The
+IIP2 row stands in signoff/pending with the two attempts so far (Design failures, IIP2 with
+mismatch).
 
 The noise figure is an estimate from .noise with the LO frozen in phase LO0, because ngspice has no
 periodic noise analysis. One run at 401 MHz refers the noise of the source, the transconductor, the
@@ -48,48 +57,87 @@ The project holds its own rows beside the specification's, in the same run:
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| Gain equation from the transconductor's g_m per side (15.71 mS at tt) | 27 to 33 dB | 28.48 dB | ss |
+| Gain equation from the transconductor's g_m per side | 27 to 33 dB | 28.48 dB | ss |
 | Vds - Vdsat of the transconductor's NMOS pair | 0.15 V at least | 0.286 V | ss |
-| LO rise and fall times, 10 to 90%, at the switch gates | 125 ps at most | 81.0 ps | ss |
-| Gap between adjacent LO phases at VCM plus the switch threshold | 0 ps at least | 11.1 ps | ff |
+| LO rise and fall times, 10 to 90%, at the switch gates | 125 ps at most | 99.4 ps | ss |
+| Gap between adjacent LO phases at VCM plus the switch threshold | 0 ps at least | 5.7 ps (133 ps at ss) | ff |
 | Divider output with a 1.2 GHz clock | 600 MHz | 600 MHz | every corner |
-| Image rejection that the LO timing allows, clock duty 49.5% and 50.5% | 35 dB at least | 40.1 dB | tt, 49.5% |
-| Gating and driver current | 1.3 mA at most | 0.56 mA | tt |
+| Image rejection that the LO timing allows, clock duty 49.5% and 50.5% | 35 dB at least | 39.3 dB | ss, 49.5% |
+| Gating and driver current | 1.3 mA at most | 0.67 mA | tt |
+| -3 dB corner of the biquad alone | 1.5 to 2.7 MHz | 1.583 MHz (2.535 MHz highest) | ss (ff) |
+| Floor of the IIP2 bench without mismatch, tt and 1.4 V | +55 dBm at least | +64.9 dBm | tt |
 
-The supply current at tt splits as 2.91 mA for the transconductor, 0.20 mA for the divider, 0.56 mA
+The supply current at tt splits as 2.91 mA for the transconductor, 0.22 mA for the divider, 0.67 mA
 for the gating and drivers, 2.47 mA for the four op-amps and 0.13 mA for the bias, read from the
 supply straps of each block in the same rx run. The noise bench's own conversion gain lies within
-0.01 dB of rx's at each corner. What is not built yet stands in signoff/pending.
+0.01 dB of rx's at each corner.
+
+Across the 20 image-rejection samples the LO timing moves the Q gain by -0.25 to +0.30 dB and the
+quadrature by -0.31 to +0.56 degrees, and the biquads add -0.04 to +0.09 dB and -0.52 to +0.57
+degrees. On three mismatch seeds the equation reads within 0.8 dB of the whole-receiver transient
+of the same draws (Design failures, Window model blind to a late switch-on).
+
+## Mixer core layout
+
+layout/koumix_core.tcl draws the core in Magic from the kit's device generators (`make core`,
+into build/core/). It is 18,620 um2 and its extraction adds about 1.5 pF of wiring capacitance.
+`signoff run signoff/core.toml` in the same `make check` passed Magic's and KLayout's DRC and LVS,
+and its own row, the image rejection that the extracted core's LO timing allows, read 39.3 dB at
+worst.
+
+![The drawn mixer core](doc/koumix_core_layout.png)
+
+The Q half is drawn first and the I half is its mirror image. Each quad places its four switches
+as A B C D D C B A, every switch split into two halves of four 5 um fingers about the centre. The
+four gating chains are one cell placed four times. The sixteen 22.3 um capacitor units sit in two
+arrays of eight, common-centroid within each half, and the across units come in two halves of
+opposite plate order, so bip and bin extract at 426.7 and 422.7 fF.
+
+## Crossed corners
+
+`make crossed` runs each block's shortest bench, and the whole receiver at two of the points, at
+the pairings that the locked corners leave out: slow transistors cold with low passives, slow hot
+with high, fast hot at 1.4 V with high, fast cold at 1.6 V with low, and typical transistors hot
+with high passives and cold with low. Its table is kept under doc/ as Crossed corners. Every block works at
+each of them. The -3 dB corner leaves the window at two of them: the whole receiver reads 1.42 MHz
+with fast transistors and high passives at 70 C and 1.4 V, and 2.72 MHz with slow transistors and
+low passives at -10 C. The passive spread alone covers a ratio of about 1.76 against the window's
+1.8, so no centring holds both, and the pairing stands in signoff/pending.
 
 ## Commands
 
 `make typ` simulates the whole receiver at the typical corner and prints its figures.
-`make check` installs the Python packages it uses, runs the tests of the measurements, runs
-`signoff run` on every configuration in signoff/ and prints signoff/pending. CI runs `.ci/run`,
-which calls `make check`.
+`make check` installs the Python packages it uses, runs the tests of the measurements, draws the
+core, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. CI runs
+`.ci/run`, which calls `make check`. `make mc CORNER=ss` runs the two mismatch benches over 20
+samples at the named corner and records their table under doc/, and at tt it also compares the
+image-rejection equation with the whole-receiver transient on three seeds. `make crossed` records
+the crossed corners.
 
 `signoff` is a tool that the project needs: it is installed on the machines (`signoff help`), and
 it judges every row of the specification from fresh simulations at every corner. Only a last line
 that reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending.
+signoff/pending. Magic, netgen and KLayout must be installed as well, for the drawn core.
 
 ## CPU time
 
-Each simulation is one ngspice thread. The times are the wall times of the runs of the signoff run
-above, with one run a core, so they equal their CPU time within a few seconds.
+Each simulation is one ngspice thread. The times are wall times of the runs in the `make check`
+above, with eight or more runs sharing the 8 cores, so they overstate CPU time a little. The
+mismatch benches print their own CPU time.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| rx (3 us whole-receiver transient and its measurement) | 939 s | 895 s | 987 s |
-| noise (1.8 us gain transient and two frozen-LO .noise runs) | 603 s | 552 s | 628 s |
-| loop (eight loop-gain probes) | 7 s | 13 s | 9 s |
-| startup (20 us from a supply ramp) | 14 s | 13 s | 13 s |
-| tca | 1 s | 0 s | 1 s |
-| lo (each of three clock duty cycles) | 8 to 11 s | 8 to 10 s | 8 to 12 s |
+| rx (3 us whole-receiver transient and its measurement) | 972 s | 992 s | 998 s |
+| noise (1.8 us gain transient and two frozen-LO .noise runs) | 662 s | 689 s | 716 s |
+| loop (eight loop-gain probes) | 5 s | 13 s | 5 s |
+| startup (20 us from a supply ramp) | 7 s | 8 s | 7 s |
+| tca, biquad | 1 s or less | 1 s or less | 1 s or less |
+| lo (each of three clock duty cycles) | 9 to 13 s | 9 to 10 s | 10 to 13 s |
+| mc_ir, a sample at tt and 1.4 V | 30 to 45 s | | |
+| mc_iip2, a sample at tt and 1.4 V (CPU of its transient) | 581 to 688 s | | |
 
-The whole signoff run took 80 CPU minutes and 16.7 minutes of wall time on 8 cores. CI (`bash
-.ci/run` in a fresh clone of commit 7c75acd with an empty HOME) took 16.5 minutes of wall time and
-77 CPU minutes, of which the Python tests took 6 s.
+`make check` took 52 minutes of wall time and 278 CPU minutes, with `make crossed` running beside
+it for the first 17 minutes. The mismatch IIP2 run alone takes about 220 of those CPU minutes.
 
 ## Interface
 
