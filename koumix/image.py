@@ -82,49 +82,24 @@ def window(start, stop, period):
     return (np.exp(-1j * omega * start) - np.exp(-1j * omega * stop)) / (1j * omega * period)
 
 
-def leaky_window(start, stop, period, tau):
-    """Fundamental coefficient of a gap [start, stop] whose charge decays with tau until stop."""
-    if math.isinf(tau):
-        return window(start, stop, period)
-    omega = 2 * math.pi / period
-    rate = 1 / tau - 1j * omega
-    return (np.exp(-1j * omega * stop) - np.exp(-(stop - start) / tau - 1j * omega * start)) / (rate * period)
-
-
-def coefficients(off, period, on=None, tau=math.inf):
-    """Fundamental coefficient of the current that each phase hands to its channel.
-
-    off and on are the switch-off and switch-on instants of LO0, LO90, LO180 and LO270 within one
-    period. Without on, each phase collects from the previous switch-off to its own. With on, a
-    phase collects while it conducts, plus the gap before it through the port's time constant tau,
-    and two phases that conduct at once share the current equally.
-    """
-    off = list(off)
-    if not off[0] < off[1] < off[2] < off[3] < off[0] + period:
-        raise measure.MeasureError("the switch-off instants are not in LO order within one period")
-    previous = [off[3] - period] + off[:3]
-    if on is None:
-        return [window(previous[k], off[k], period) for k in range(4)]
-    on = [off[k] - (off[k] - value) % period for k, value in enumerate(on)]
-    found = [window(on[k], off[k], period) for k in range(4)]
-    for k in range(4):
-        if on[k] >= previous[k]:
-            found[k] += leaky_window(previous[k], on[k], period, tau)
-        else:
-            shared = window(on[k], previous[k], period) / 2
-            found[k] -= shared
-            found[k - 1] -= shared
-    return found
-
-
-def phasors(off, period, biquad_ratio=1.0, on=None, tau=math.inf):
-    """I and Q baseband phasors for RF above the LO, from the LO switching instants.
+def phasors(off, period, biquad_ratio=1.0):
+    """I and Q baseband phasors for RF above the LO, each phase collecting from the previous switch-off to its own.
 
     biquad_ratio is the Q biquad's transimpedance over the I biquad's at the baseband frequency.
     A correct receiver gives Q = j I.
     """
-    lo0, lo90, lo180, lo270 = coefficients(off, period, on, tau)
-    return np.conj(lo0 - lo180), np.conj(lo90 - lo270) * biquad_ratio
+    off0, off90, off180, off270 = off
+    if not off0 < off90 < off180 < off270 < off0 + period:
+        raise measure.MeasureError("the switch-off instants are not in LO order within one period")
+    in_phase = window(off270 - period, off0, period) - window(off90, off180, period)
+    quadrature = window(off0, off90, period) - window(off180, off270, period)
+    return np.conj(in_phase), np.conj(quadrature) * biquad_ratio
+
+
+def gaps(off, on, period):
+    """Time from each phase's switch-on back to the previous phase's switch-off, negative for an overlap."""
+    previous = [off[3] - period] + list(off[:3])
+    return [stop - (stop - start) % period - before for before, start, stop in zip(previous, on, off)]
 
 
 def port_shares(time, lo, level, beta, resistance, capacitance, period):
@@ -181,12 +156,12 @@ def ideal_offsets(instants, period):
     return tuple(late - late.mean())
 
 
-def figures(off, period, biquad_ratio, on=None, tau=math.inf):
-    """Image rejection and its error terms, with ir_db in the convention of measure.image_rejection_db."""
-    in_phase, quadrature = phasors(off, period, 1.0, on, tau)
+def figures(off, period, biquad_ratio):
+    """Image rejection of the switch-off windows and its error terms, in the convention of measure.image_rejection_db."""
+    in_phase, quadrature = phasors(off, period)
     lo_ratio = quadrature / in_phase
     result = {
-        "ir_db": measure.image_rejection_db(*phasors(off, period, biquad_ratio, on, tau)),
+        "ir_db": measure.image_rejection_db(*phasors(off, period, biquad_ratio)),
         "lo_gain_error_db": 20 * math.log10(abs(lo_ratio)),
         "lo_phase_error_deg": math.degrees(np.angle(lo_ratio)) - 90,
         "bq_gain_error_db": 20 * math.log10(abs(biquad_ratio)),
@@ -194,10 +169,6 @@ def figures(off, period, biquad_ratio, on=None, tau=math.inf):
     }
     for phase, offset in zip(PHASES, ideal_offsets(off, period)):
         result[f"lo_off{phase}_ps"] = offset * 1e12
-    if on is not None:
-        for phase, before, after, stop in zip(PHASES, [off[3] - period] + list(off[:3]), on, off):
-            after = stop - (stop - after) % period
-            result[f"gap{phase}_ps"] = (after - before) * 1e12
     return result
 
 
@@ -229,10 +200,12 @@ def sample_figures(sample, period):
         "lo_phase_error_deg": math.degrees(np.angle(lo_ratio)) - 90,
         "bq_gain_error_db": 20 * math.log10(abs(ratio)),
         "bq_phase_error_deg": math.degrees(np.angle(ratio)),
-        "window_ir_db": figures(sample["off"], period, ratio)["ir_db"],
     }
-    timing = figures(sample["off"], period, ratio, sample["on"])
-    result.update({name: value for name, value in timing.items() if name.startswith(("lo_off", "gap"))})
+    windows = figures(sample["off"], period, ratio)
+    result["window_ir_db"] = windows["ir_db"]
+    result.update({name: value for name, value in windows.items() if name.startswith("lo_off")})
+    for phase, gap in zip(PHASES, gaps(sample["off"], sample["on"], period)):
+        result[f"gap{phase}_ps"] = gap * 1e12
     return result
 
 
