@@ -2,9 +2,7 @@
 
 import math
 import os
-import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from koumix import iip2, measure, raw  # noqa: E402
+from koumix import iip2, measure, raw, spice  # noqa: E402
 
 CELLS = ["koumix_biquad", "koumix"]
 
@@ -29,47 +27,14 @@ SCHEDULE = iip2.SCHEDULE
 OPTIONS = ".option reltol=1e-3 trtol=1"
 
 SAVED = ["v(outip)", "v(outin)", "v(outqp)", "v(outqn)", "v(xrx.rfip)", "v(xrx.rfin)"]
-PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
 def deck(name, body, folder, lines=()):
     """A runnable deck: the corner's header, the cells of this run, the levels above and the body."""
-    text = [f"* {name}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    text += [f".include {ROOT / 'circuit' / (cell + '.spice')}" for cell in CELLS]
-    text += list(lines) + [f".include {ROOT / 'bench' / body}"]
+    text = spice.head(name, CELLS) + list(lines) + [f".include {ROOT / 'bench' / body}"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(text) + "\n.end\n")
     return path
-
-
-def simulate(path, folder):
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{path.stem}.log").write_text(log)
-    # ngspice can exit with status zero after a transient gave up, so its messages are read as well
-    bad = [line for line in log.splitlines()
-           if line.strip().lower().startswith(("error", "fatal")) or "aborted" in line or "timestep too small" in line.lower()]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed on {path.name}: {bad[:2] or done.returncode}")
-    return done.stdout
-
-
-def printed(text, names):
-    """The values that an ngspice print left in its output, each exactly once."""
-    found = {}
-    for line in text.splitlines():
-        match = PRINTED.match(line.strip())
-        if match and match.group(1) in names:
-            if match.group(1) in found:
-                raise RuntimeError(f"{match.group(1)} printed twice")
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise RuntimeError(f"unreadable {match.group(1)}: {match.group(2)!r}") from None
-    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
-    if missing:
-        raise RuntimeError(f"no value for {', '.join(missing)}")
-    return found
 
 
 def bar(name):
@@ -86,8 +51,8 @@ def bar(name):
 
 
 def block_gain(folder, name, lines=()):
-    text = simulate(deck(name, "mc_iip2_gain.sp", folder, lines), folder)
-    values = printed(text, ["rf_ohm", "gm_ms", "gm_emf_ms"])
+    text = spice.run(deck(name, "mc_iip2_gain.sp", folder, lines), folder)
+    values = spice.printed(text, ["rf_ohm", "gm_ms", "gm_emf_ms"])
     return values, iip2.conversion_gain(values["gm_emf_ms"] * 1e-3, values["rf_ohm"])
 
 
@@ -102,7 +67,7 @@ def blocker_run(folder):
         f".tran 20p {SCHEDULE.stop:.6e}",
         ".control", "run", "write blocker.raw", ".endc",
     ]
-    simulate(deck("blocker", "mc_iip2_blocker.sp", folder, lines), folder)
+    spice.run(deck("blocker", "mc_iip2_blocker.sp", folder, lines), folder)
     return raw.last(folder / "blocker.raw", "transient")
 
 

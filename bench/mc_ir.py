@@ -1,14 +1,13 @@
 """Image rejection of one mismatch sample, from its LO switch-off instants and its biquads."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from koumix import image, measure, raw  # noqa: E402
+from koumix import image, measure, raw, spice  # noqa: E402
 
 CLOCK_S = 1.25e-9
 LO_S = 2 * CLOCK_S
@@ -110,29 +109,11 @@ write mc_ir_ac_rf.raw
 
 
 def deck(folder, stop, step):
-    header = [
-        "* mc_ir",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'circuit' / 'koumix_biquad.spice'}",
-    ]
+    header = spice.head("mc_ir", ["koumix_biquad"])
     body = BODY.format(clock=CLOCK_S, stop=stop, step=step, baseband=BASEBAND_HZ, lo=1 / LO_S)
     path = folder / "mc_ir.sp"
     path.write_text("\n".join(header) + "\n" + body + ".end\n")
     return path
-
-
-def simulate(path, folder):
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (folder / f"{path.stem}.log").write_text(text)
-    # a stalled transient ends early with a zero exit code, so its message is caught here
-    bad = [
-        line for line in text.splitlines()
-        if line.lower().startswith(("error", "fatal")) or "aborted" in line or "timestep too small" in line.lower()
-    ]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed on {path.name}: {bad[:2] or done.returncode}")
 
 
 def main():
@@ -141,7 +122,7 @@ def main():
         bar = image.bar_db(os.environ)
         for name in image.RAW_FILES:
             (folder / name).unlink(missing_ok=True)
-        simulate(deck(folder, stop=STOP_S, step=STEP_S), folder)
+        spice.run(deck(folder, stop=STOP_S, step=STEP_S), folder)
         sample = image.read_sample(folder, LO_S, SETTLE_S, STOP_S, BASEBAND_HZ)
         found = image.sample_figures(sample, LO_S)
         verdict = image.meets(found["ir_db"], bar)

@@ -8,7 +8,6 @@ equation's ir_db, so both figures come from one set of devices.
 import argparse
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -16,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from koumix import image, measure, raw, rx_post, tables  # noqa: E402
+from koumix import image, measure, raw, rx_post, spice, tables  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "bench"))
 import mc_ir  # noqa: E402
@@ -100,14 +99,7 @@ def deck(folder, seed, vdd):
 
 def start(folder):
     (folder / ".spiceinit").write_text(SPICEINIT)
-    log = open(folder / "mc_ir_rx.log", "w")
-    return subprocess.Popen(["ngspice", "-b", "mc_ir_rx.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-
-
-def failed(folder, code):
-    text = (folder / "mc_ir_rx.log").read_text().lower()
-    bad = [line for line in text.splitlines() if line.startswith(("error", "fatal")) or "timestep too small" in line]
-    return code != 0 or bad
+    return spice.start(folder / "mc_ir_rx.sp", folder)
 
 
 def port_deck(folder, seed, vdd):
@@ -175,14 +167,11 @@ def main():
     lines = []
     for seed in options.seeds:
         code, folder, cpu = finished[seed]
-        if failed(folder, code):
-            lines.append(f"seed {seed}: ngspice failed, see {folder / 'mc_ir_rx.log'}")
-            status = 1
-            continue
         try:
+            spice.check(folder / "mc_ir_rx.sp", code, (folder / "mc_ir_rx.log").read_text())
             port = folder / "port"
             port.mkdir(exist_ok=True)
-            mc_ir.simulate(port_deck(port, seed, options.vdd), port)
+            spice.run(port_deck(port, seed, options.vdd), port)
             found = figures(folder)
         except (RuntimeError, raw.RawError, measure.MeasureError) as error:
             lines.append(f"seed {seed}: {error}")

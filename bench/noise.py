@@ -1,14 +1,13 @@
 """DSB noise figure at 1 MHz by the frozen-LO method, with the bench's own conversion gain."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from koumix import measure, raw, rx_post  # noqa: E402
+from koumix import measure, raw, rx_post, spice  # noqa: E402
 
 OFFSET_HZ = 1e6
 WINDOW_S = (0.8e-6, 1.8e-6)
@@ -24,21 +23,11 @@ BASEBAND_PARTS = ["xrx.xbqi"]
 
 
 def deck(name, body, folder):
-    """A runnable deck: the corner's header, the cells of this run, the levels above and the body."""
-    lines = [f"* {name}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    lines += [f".include {ROOT / 'circuit' / (cell + '.spice')}" for cell in CELLS]
-    lines += [f".include {ROOT / 'bench' / body}", ".end"]
+    """A runnable deck: the corner's header, the cells of this run and the body."""
+    lines = spice.head(name, CELLS) + [f".include {ROOT / 'bench' / body}", ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
-
-
-def simulate(path, folder):
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{path.stem}.log").write_text(done.stdout + done.stderr)
-    bad = [line for line in done.stdout.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed on {path.name}: {bad[:2] or done.returncode}")
 
 
 def own_gain_db(folder):
@@ -62,9 +51,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     try:
-        simulate(deck("tone", "noise_tone.sp", folder), folder)
+        spice.run(deck("tone", "noise_tone.sp", folder), folder)
         gain = own_gain_db(folder)
-        simulate(deck("frozen", "noise_frozen.sp", folder), folder)
+        spice.run(deck("frozen", "noise_frozen.sp", folder), folder)
         rf_gain, rf_devices = spot(folder, "rf_noise.raw")
         rf_input = measure.group_noise(rf_devices, RF_PARTS) / rf_gain
         source_share = measure.group_noise(rf_devices, SOURCE) / rf_gain

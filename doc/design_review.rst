@@ -26,7 +26,9 @@ First review
      - blocks IIP2
      - Raised-cosine blocker ramp over 0.3 us, 0.6 us settling, whole 50 ns periods, second-order
        part from two levels, a 12 +/- 1 dB slope check, reltol from a floor run held to +55 dBm.
-     - The mc_iip2 bench ramps over 300 ns, settles 350 ns and reads 100 ns windows of whole beat
+     - The mc_iip2 bench steps each level with the running integral of a Blackman window over
+       300 ns (a raised-cosine step left the beat's ring at up to 10 uV in the windows; Design
+       failures, IIP2 with mismatch), settles 350 ns and reads 100 ns windows of whole beat
        periods at trtol = 1 in its own deck. The project row iip2_floor holds its reading without
        mismatch to +55 dBm (+64.9 dBm with the extracted core), and tests/test_iip2.py reads a
        70 mV, 114 ns ring over a 14 uV step (test_ring_of_the_blocker_reads_correctly).

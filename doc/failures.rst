@@ -252,10 +252,47 @@ Attempt 1 ran op-amp 1 of both channels at twice its bias current (ib_op1 and ib
 2 added four times the input-pair area (l = 1 um, m = 12) to attempt 1 for half the offset. Its
 samples read +42.2, +41.9 and +52.9 dBm where they finished, no clear gain over attempt 1.
 
-Neither attempt is in the circuit, because the bench can't resolve them yet. Without mismatch
-the extracted core reads a floor of +64.9 dBm, and attempt 1's nominal part reads +42.1 dBm with
-shifts that do not grow as the square of the level. The nominal outputs show why: each ramp
-leaves a transient of 100 to 300 uV whose tail still moves the 50 ns window means by 5 to 15 uV
-when the 350 ns settling ends, and the second step starts before the first has decayed, so the
-rings no longer cancel in a2. The bench needs a longer settling within its 8 CPU minutes, or a
-measured tail, before the attempts are run over 20 samples. A third attempt is not made yet.
+Neither attempt went into the circuit then, because the bench's nominal reading with attempt 1 fell
+to +42.1 dBm, with shifts that did not grow as the square of the level, and each ramp left a ring
+in the 50 ns window means. Nominal runs at tt and 1.4 V with every output saved as 50 ns means
+across the whole run (the bench's deck run alone, on commit 94ad1f8 and its variants) then told
+the bench and the circuit apart:
+
+- The raised-cosine step starts a ring of the linear 20 MHz beat in the biquad, 80 uV (I) and
+  160 uV (Q) at its peak, which still moved the window means by up to 10 uV when the 350 ns
+  settling ended. Each step's envelope is now the running integral of a Blackman window over the
+  same 300 ns, whose spectrum at the beat offset is far lower: the ring falls to 2 uV or less at
+  the windows, and a 600 ns settling reads the same shifts within 0.5 uV. The schedule and its CPU
+  time are unchanged. A 50 ps step limit in place of 20 ps took more CPU (2162 against 1985 s) and
+  let the means wander by 20 uV, so the limit stays.
+- Attempt 1's low reading is the circuit's, not the bench's: with the smooth step its outputs still
+  drift for 400 ns after each step and settle at +33 uV at -35 dBm and -67 uV at -29 dBm (I), a
+  shift that doesn't grow as the square of the level. With op-amp 1 at twice its bias the nominal
+  floor is +42 dBm, under the +55 dBm that the floor row asks, so attempt 1 alone can't be taken.
+
+Without mismatch the mended bench reads the circuit as it stands at +65.8 dBm (I) and +76.6 dBm
+(Q), and +66.2 and +78.2 dBm with a 600 ns settling; the floors of the attempts below are read with
+that longer settling.
+
+Attempt 3 ran op-amp 1 at three times its bias current (ib_op1 and ib_op3 at 60 uA). Without
+mismatch the mended bench reads +78.0 dBm (I) and +65.2 dBm (Q), and the worst phase margin is
+72.1 degrees, but at ff the common-mode feedback of op-amp 1 leaves its outputs 44 mV from vcm, over
+the start-up bench's 30 mV, so bias_startup fails (signoff sim of startup at the three corners).
+The common-mode error grows with op-amp 1's current: 10, 23 and 44 mV at ff for one, two and three
+times. So attempt 3 was taken instead as attempts 1 and 2 together: op-amp 1 at twice its bias and
+every op-amp's input pair at l = 1 um, m = 12. It holds a phase margin of 70.7 degrees, start-up
+with a 21.9 mV common-mode error at ff, a biquad corner of 1.595 to 2.583 MHz, and a floor of
++78.9 dBm (I) and +69.5 dBm (Q). Its first eight mismatch samples through the mended bench (signoff
+sim of mc_iip2 with 8 samples, worse channel) read +41.7, +42.8, +30.8, +53.1, +44.2, +51.0, +43.1
+and +37.0 dBm: 7 of 8 at +35 dBm, median +43.0 dBm. Against the first five seeds' readings on
+commit c11b971 above, the median gain is 7.5 dB.
+Sample 3 stays short by 4.2 dB. A share of 7 in 8 can't show 90% of 20, and the whole receiver's
+rows at ss and ff were not run with it, so it is not in the circuit yet; the other 12 samples and
+the receiver's corners come first.
+
+What is left at the cause: op-amp 1 needs more loop gain at 20 MHz without its common-mode error
+growing with current, that is a common-mode feedback that holds at three times the bias. More shunt
+capacitance at the virtual ground helps less: with op-amp 1's gain at 20 MHz taken as about 5, the
+10 pF of shunt carries about a sixth of the blocker current that the 10.8 pF feedback capacitor
+carries, so doubling it would lower the residue by about 12% and add about 2 dB. That is an
+estimate, not a run.

@@ -286,11 +286,3 @@ def test_missing_or_unreadable_bar_fails(monkeypatch, text):
 def test_bar_is_read_from_the_environment(monkeypatch):
     monkeypatch.setenv("SIGNOFF_IIP2_STRETCH_DBM", "45")
     assert bench_module().bar("SIGNOFF_IIP2_STRETCH_DBM") == 45.0
-
-
-def test_printed_values_must_be_there_once():
-    bench = bench_module()
-    assert bench.printed("rf_ohm = 4.99e+03\ngm_ms = 15.0\n", ["rf_ohm", "gm_ms"]) == {"rf_ohm": 4990.0, "gm_ms": 15.0}
-    for text in ("rf_ohm = 4.99e+03\n", "rf_ohm = 4.99e+03\ngm_ms = 1x\n", "rf_ohm = 1\nrf_ohm = 2\ngm_ms = 15\n"):
-        with pytest.raises(RuntimeError):
-            bench.printed(text, ["rf_ohm", "gm_ms"])

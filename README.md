@@ -42,10 +42,17 @@ koumix/ from short transistor runs of every sample. The Verilog-A model is not b
 | Model agreement in conversion gain | 0.5 dB at most | not built | | |
 
 Two of the twenty IIP2 samples ran past the 15 minutes that the bench then allowed, while another
-configuration shared the machine, so the row read "not measured". Each sample takes 9.7 to 11.5 CPU
-minutes with the extracted core, against the 8 minutes planned, and the bench now allows 30. The
-IIP2 row stands in signoff/pending with the two attempts so far (Design failures, IIP2 with
-mismatch).
+configuration shared the machine, so the row read "not measured". Each sample took 9.7 to 11.5 CPU
+minutes with the extracted core, against the 8 minutes planned. The IIP2 row stands in
+signoff/pending with three recorded attempts (Design failures, IIP2 with mismatch); the third
+raises the median of its first eight samples to +43.0 dBm, with 7 of 8 at +35 dBm, and is not in
+the circuit yet.
+
+Since that run the IIP2 bench steps its blocker with the running integral of a Blackman window in
+place of a raised cosine, because the raised-cosine step started a ring of the 20 MHz beat in the
+biquads that still moved the window means by up to 10 uV (Design failures, IIP2 with mismatch).
+Its deck run alone without mismatch at tt and 1.4 V reads the floor at +65.8 dBm (I) and +76.6 dBm
+(Q), on the circuit of commit 94ad1f8.
 
 The noise figure is an estimate from .noise with the LO frozen in phase LO0, because ngspice has no
 periodic noise analysis. One run at 401 MHz refers the noise of the source, the transconductor, the
@@ -138,6 +145,14 @@ mismatch benches print their own CPU time.
 
 `make check` took 52 minutes of wall time and 278 CPU minutes, with `make crossed` running beside
 it for the first 17 minutes. The mismatch IIP2 run alone takes about 220 of those CPU minutes.
+
+The runs since commit 94ad1f8 were made on a slower machine (Intel Xeon at 2.0 GHz, 8 cores), where
+the same work takes 2 to 3 times as long. The lo bench at tt took 72 s for its three runs one after
+another, against 27 to 39 s above. The IIP2 bench's transient took 1675 to 2162 CPU s a run at tt
+and 1.4 V with eight runs sharing the cores, in the nominal runs of its deck and the first eight
+samples of the third attempt (Design failures, IIP2 with mismatch). The minutes of each bench in
+signoff/koumix.toml, which are time-outs, leave room for that machine; `make check` had not been
+timed on it when this was written.
 
 ## Interface
 
