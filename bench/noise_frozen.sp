@@ -22,10 +22,12 @@ clqn outqn 0 2p
 .include divider_frozen.inc
 
 .control
+* a one-point run makes its spectrum plot only, with no integrated-noise plot, so the two runs
+* leave the plots noise1 and noise2
 noise v(xrx.bip, xrx.bin) vin lin 1 401meg 401meg 1
 setplot noise1
 write rf_noise.raw all
 noise v(outip, outin) vin lin 1 1meg 1meg 1
-setplot noise3
+setplot noise2
 write bb_noise.raw all
 .endc

@@ -203,6 +203,16 @@ deck, met4.5b in Magic), and both DRCs failed at the eight across units. The pad
 0.445 um above the top plate, and the metal5 trunks run 0.2 um further up to enclose the top
 row's via4.
 
+Noise bench's plot name
+-----------------------
+
+The frozen-LO deck selected its second noise run's results with setplot noise3, but a one-point
+.noise run makes only its spectrum plot, so the two runs leave noise1 and noise2. The setplot
+failed with an error line, and the write took the current plot, which was the right one, so the
+figures were not touched. The bench's first runner read only ngspice's standard output and missed
+the error; the shared runner reads both streams and failed every corner in the clean-clone CI of
+commit 7339d25. The deck now names noise2.
+
 IIP2 floor at the default time-step tolerance
 ---------------------------------------------
 

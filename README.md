@@ -151,8 +151,12 @@ the same work takes 2 to 3 times as long. The lo bench at tt took 72 s for its t
 another, against 27 to 39 s above. The IIP2 bench's transient took 1675 to 2162 CPU s a run at tt
 and 1.4 V with eight runs sharing the cores, in the nominal runs of its deck and the first eight
 samples of the third attempt (Design failures, IIP2 with mismatch). The minutes of each bench in
-signoff/koumix.toml, which are time-outs, leave room for that machine; `make check` had not been
-timed on it when this was written.
+signoff/koumix.toml, which are time-outs, leave room for that machine. On it the clean-clone CI of
+commit 7339d25 (`make check`) took 102 minutes of wall time and 719 CPU minutes, of which the 20
+IIP2 samples took 1205 to 1794 CPU s each; its noise rows gave no value (Design failures, Noise
+bench's plot name). Every other row read the figures of the tables above, except that the IIP2 row
+read 9 of 20 samples (+23.4 dBm lowest, +34.7 dBm median) and the floor row +65.8 dBm, with the
+mended blocker step.
 
 ## Interface
 
