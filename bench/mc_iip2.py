@@ -30,11 +30,7 @@ SAVED = ["v(outip)", "v(outin)", "v(outqp)", "v(outqn)", "v(xrx.rfip)", "v(xrx.r
 
 
 def deck(name, body, folder, lines=()):
-    """A runnable deck: the corner's header, the cells of this run, the levels above and the body."""
-    text = spice.head(name, CELLS) + list(lines) + [f".include {ROOT / 'bench' / body}"]
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join(text) + "\n.end\n")
-    return path
+    return spice.deck(name, folder, CELLS, ROOT / "bench" / body, lines)
 
 
 def bar(name):

@@ -4,7 +4,7 @@ xrx rfp rfn clk outip outin outqp outqn vdd 0 koumix
 
 * blocker emf at fblock, stepped to level1 at rise1 and to level2 at rise2. each step's envelope is
 * the running integral of a blackman window over ramp: a raised-cosine step's spectrum at the beat
-* offset starts a ring in the biquad of 80 uV that still reads 5 to 15 uV in the windows, and the
+* offset starts a ring in the biquad of 80 uV that still reads up to 10 uV in the windows, and the
 * blackman step's sidelobes leave about 2 uV (nominal runs at tt, 1.4 V)
 .func envelope(x) {(0.42 * x - 0.5 / (2 * pi) * sin(2 * pi * x) + 0.08 / (4 * pi) * sin(4 * pi * x)) / 0.42}
 bblk blk 0 v = sin(2 * pi * fblock * time) * (time < rise1 ? 0 :

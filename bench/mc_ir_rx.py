@@ -168,7 +168,8 @@ def main():
     for seed in options.seeds:
         code, folder, cpu = finished[seed]
         try:
-            spice.check(folder / "mc_ir_rx.sp", code, (folder / "mc_ir_rx.log").read_text())
+            path = folder / "mc_ir_rx.sp"
+            spice.check(path, code, spice.log_path(path, folder).read_text())
             port = folder / "port"
             port.mkdir(exist_ok=True)
             spice.run(port_deck(port, seed, options.vdd), port)

@@ -23,11 +23,7 @@ BASEBAND_PARTS = ["xrx.xbqi"]
 
 
 def deck(name, body, folder):
-    """A runnable deck: the corner's header, the cells of this run and the body."""
-    lines = spice.head(name, CELLS) + [f".include {ROOT / 'bench' / body}", ".end"]
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return spice.deck(name, folder, CELLS, ROOT / "bench" / body)
 
 
 def own_gain_db(folder):

@@ -32,6 +32,18 @@ def head(name, cells=(), environ=None):
     return lines
 
 
+def deck(name, folder, cells, body, lines=()):
+    """Write NAME.sp in folder: the head, the extra lines, then the bench file body, and return its path."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text("\n".join(head(name, cells) + list(lines) + [f".include {body}"]) + "\n.end\n")
+    return path
+
+
+def log_path(path, folder):
+    """Where run() and start() keep the log of a deck."""
+    return Path(folder) / f"{Path(path).stem}.log"
+
+
 def failures(log):
     """The lines of an ngspice log that say a run failed.
 
@@ -58,26 +70,19 @@ def run(path, folder):
     path = Path(path)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
-    (Path(folder) / f"{path.stem}.log").write_text(log)
+    log_path(path, folder).write_text(log)
     check(path, done.returncode, log)
     return done.stdout
 
 
 def start(path, folder):
-    """Start one deck in folder without waiting; its log goes to NAME.log. Finish it with wait()."""
+    """Start one deck in folder without waiting; its log goes where log_path() says. Judge it with check()."""
     path = Path(path)
-    log = open(Path(folder) / f"{path.stem}.log", "w")
+    log = open(log_path(path, folder), "w")
     try:
         return subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     finally:
         log.close()
-
-
-def wait(process, path, folder):
-    """Wait for a run from start() and raise SpiceError if it failed."""
-    path = Path(path)
-    code = process.wait()
-    check(path, code, (Path(folder) / f"{path.stem}.log").read_text())
 
 
 def printed(text, names):

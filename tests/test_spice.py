@@ -45,3 +45,12 @@ def test_the_head_needs_the_corner_and_the_netlist():
     assert lines[3].endswith("circuit/koumix_biquad.spice")
     with pytest.raises(spice.SpiceError, match="SIGNOFF_NETLIST is not set"):
         spice.head("gain", [], {"SIGNOFF_HEADER": "h.spice"})
+
+
+def test_a_deck_is_the_head_its_lines_and_the_bench_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    path = spice.deck("gain", tmp_path, [], "bench/gain.sp", [".param x=1"])
+    assert path == tmp_path / "gain.sp"
+    assert path.read_text() == "* gain\n.include h.spice\n.include n.spice\n.param x=1\n.include bench/gain.sp\n.end\n"
+    assert spice.log_path(path, tmp_path) == tmp_path / "gain.log"
