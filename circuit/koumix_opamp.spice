@@ -6,8 +6,10 @@ xmt tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=8 mult=8 ad=2.9 as
 xmct ctail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * input pair, bodies on the tail
-xmip stage1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmin stage1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=6 mult=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* l = 1 um and m = 12 give four times the area of l = 0.5 um, m = 6, which halves the offset that
+* meets the blocker residue at the mixer's virtual ground (uncalibrated IIP2 with mismatch)
+xmip stage1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=12 mult=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmin stage1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=12 mult=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * first-stage loads, set by the cmfb
 xmlp stage1p cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 m=5 mult=5 ad=0.87 as=0.87 pd=6.58 ps=6.58
