@@ -34,6 +34,8 @@ crossed: deps core
 
 # a row that misses still leaves every sample's figures, and the table records them
 mc: deps core
+	mkdir -p build/signoff
+	$(PYTHON) -c 'from koumix import tables; print(tables.commit())' > build/signoff/mc_$(CORNER).commit
 	-signoff sim signoff/koumix.toml mc_ir mc_iip2 --corner $(CORNER) --samples 20 --out build/signoff/mc_$(CORNER)
 	$(PYTHON) -m koumix.tables mc build/signoff/mc_$(CORNER) $(CORNER) doc/mc_$(CORNER).rst
 	if [ "$(CORNER)" = tt ]; then $(PYTHON) bench/mc_ir_rx.py --seeds 1 2 3 --record doc/mc_ir_against_rx.txt; fi

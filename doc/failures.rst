@@ -296,9 +296,23 @@ with a 21.9 mV common-mode error at ff, a biquad corner of 1.595 to 2.583 MHz, a
 sim of mc_iip2 with 8 samples, worse channel) read +41.7, +42.8, +30.8, +53.1, +44.2, +51.0, +43.1
 and +37.0 dBm: 7 of 8 at +35 dBm, median +43.0 dBm. Against the first five seeds' readings on
 commit c11b971 above, the median gain is 7.5 dB.
-Sample 3 stays short by 4.2 dB. A share of 7 in 8 can't show 90% of 20, and the whole receiver's
-rows at ss and ff were not run with it, so it is not in the circuit yet; the other 12 samples and
-the receiver's corners come first.
+Sample 3 stays short by 4.2 dB.
+
+Attempt 3 is in the circuit since commit da1d056, the best of the three. On that commit every bench
+but the mismatch benches holds its rows at each locked corner (signoff sim of one bench at one
+corner each): the worst phase margin is 70.7 degrees, the conversion gain 28.95 to 30.69 dB, the -3
+dB corner 1.608 to 2.539 MHz, the noise figure 6.43 dB at ss (6.63 dB before the change; which of
+its parts fell was not read), and bias start-up 2.14 us with a 21.9 mV common-mode error at ff. The
+supply current at tt is 7.57 mA, of which the four op-amps take 3.64 mA against the plan's 2.8 mA;
+the total stays within the plan's 7.9 mA and the 10 mA row. At ff (1.6 V, 70 C) the receiver draws
+10.73 mA, which the supply-current row, set at the typical corner only, does not judge.
+
+At ss and 1.4 V its 20 samples (`make mc CORNER=ss` on da1d056, table under Mismatch run at ss)
+read 17 of 20 at +35 dBm: the worse channel +29.1 dBm lowest, +39.7 dBm median and +34.2 dBm at
+the 10th percentile. The samples that miss are 3 (+29.1 dBm, I), 14 (+34.3 dBm, Q) and 17
+(+32.5 dBm, I); sample 3 misses at tt as well. The floor without mismatch at ss reads +89.6 dBm, and
+image rejection with mismatch at ss holds in every sample (31.1 dB lowest). Three attempts are
+recorded, and the row stays pending with this best figure.
 
 What is left at the cause: op-amp 1 needs more loop gain at 20 MHz without its common-mode error
 growing with current, that is a common-mode feedback that holds at three times the bias. More shunt

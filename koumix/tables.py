@@ -125,7 +125,19 @@ MC_COLUMNS = [
     ("mc_iip2", "iip2_i_dbm", "IIP2, I (dBm)"),
     ("mc_iip2", "iip2_q_dbm", "IIP2, Q (dBm)"),
     ("mc_iip2", "iip2_dbm", "IIP2, worse channel (dBm)"),
+    ("mc_iip2", "iip2_raw_dbm", "IIP2 as read, worse channel (dBm)"),
 ]
+
+
+def run_commit(folder):
+    """The commit that make mc wrote beside the run folder before the run, else the current one."""
+    note = Path(folder).with_suffix(".commit")
+    if not note.is_file():
+        return commit()
+    text = note.read_text().strip()
+    if not text:
+        raise TableError(f"{note}: empty, so the run's commit is unknown")
+    return text
 
 
 def mismatch(folder, corner):
@@ -149,9 +161,10 @@ def mismatch(folder, corner):
         title,
         "=" * len(title),
         "",
-        f"`make mc CORNER={corner}` on commit {commit()}: {len(samples)} samples at 1.4 V through the",
+        f"`make mc CORNER={corner}` on commit {run_commit(folder)}: {len(samples)} samples at 1.4 V through the",
         "mismatch benches mc_ir and mc_iip2, each figure through the model's equations. A channel",
-        "that reads at the bound of the IIP2 floor is a lower bound.",
+        "that reads within 20 dB of the bench's +55 dBm floor is given as the lower bound +35 dBm; the",
+        "last column is the worse channel as read, without that bound.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

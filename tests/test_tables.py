@@ -71,11 +71,11 @@ def mismatch_folder(folder, image, iip2):
 def test_mismatch_table_and_spread(tmp_path):
     image = {sample: f"ir_db = {30 + sample}\nir_ok = 1\n" for sample in range(1, 11)}
     iip2 = {sample: f"iip2_i_dbm = {40 + sample}\niip2_q_dbm = {60 - sample}\niip2_dbm = {min(40 + sample, 60 - sample)}\n"
-            for sample in range(1, 11)}
+            f"iip2_raw_dbm = {min(40 + sample, 70 - sample)}\n" for sample in range(1, 11)}
     text = tables.mismatch(mismatch_folder(tmp_path, image, iip2), "tt")
     rows = [line.strip() for line in text.splitlines()]
     first = rows.index("* - 1")
-    assert rows[first + 1:first + 5] == ["- 31.00", "- 41.00", "- 59.00", "- 41.00"]
+    assert rows[first + 1:first + 6] == ["- 31.00", "- 41.00", "- 59.00", "- 41.00", "- 41.00"]
     spread = rows.index("* - Image rejection (dB)", first)
     assert rows[spread + 1:spread + 3] == ["- 35.50", "- 31.90"]
 
@@ -92,4 +92,15 @@ def test_mismatch_fails_on_a_garbled_or_missing_figure(tmp_path):
         tables.mismatch(folder, "tt")
     folder = mismatch_folder(tmp_path / "other", {1: "ir_db = 30\n"}, {1: "iip2_dbm = 40\n"})
     with pytest.raises(tables.TableError, match="iip2_i_dbm"):
+        tables.mismatch(folder, "tt")
+
+
+def test_mismatch_names_the_commit_written_before_the_run(tmp_path):
+    image = {1: "ir_db = 30\n"}
+    iip2 = {1: "iip2_i_dbm = 40\niip2_q_dbm = 40\niip2_dbm = 40\niip2_raw_dbm = 40\n"}
+    folder = mismatch_folder(tmp_path / "mc_tt", image, iip2)
+    (tmp_path / "mc_tt.commit").write_text("abc1234\n")
+    assert "on commit abc1234:" in tables.mismatch(folder, "tt")
+    (tmp_path / "mc_tt.commit").write_text("")
+    with pytest.raises(tables.TableError, match="unknown"):
         tables.mismatch(folder, "tt")

@@ -19,40 +19,38 @@ static CMOS, and a constant-gm bias makes the gain follow a resistor ratio.
 
 ## Results
 
-Every figure below comes from `make check` on commit 5a3070a (2026-12-20), which ran `signoff run
-signoff/koumix.toml` at the corners tt (1.5 V, 27 C), ss (1.4 V, -10 C, passives high) and ff
-(1.6 V, 70 C, passives low). In that run the mixer core is simulated as extracted from its drawn
-layout (capacitance only), and the other blocks as schematics with junction areas and estimated
-wire loads between blocks. signoff's table calls the rows "met on the schematic" because four of
-the five cells are schematics. The two mismatch rows are taken through the model's equations in
-koumix/ from short transistor runs of every sample. The Verilog-A model is not built yet.
+Every figure below comes from commit da1d056 (2026-12-20), from `signoff sim signoff/koumix.toml
+BENCH --corner C`, one bench at one corner a run, at the corners tt (1.5 V, 27 C), ss (1.4 V,
+-10 C, passives high) and ff (1.6 V, 70 C, passives low), except where a row names another run. In
+these runs the mixer core is simulated as extracted from its drawn layout (capacitance only), and
+the other blocks as schematics with junction areas and estimated wire loads between blocks.
+signoff calls the rows "met on the schematic" because four of the five cells are schematics. The
+two mismatch rows are taken through the model's equations in koumix/ from short transistor runs of
+every sample. The Verilog-A model is not built yet.
 
 | Row | Limit | Worst | Corner | From |
 |---|---|---|---|---|
 | I/Q phase, Q leading I (rx.iq_phase_deg) | 80 to 100 deg | 89.98 deg | ss | extracted core |
-| Conversion gain at 1 MHz, I and Q | 27 to 33 dB | 29.05 dB (30.70 dB highest) | ss (ff) | extracted core |
-| Baseband -3 dB corner | 1.5 to 2.7 MHz | 1.600 MHz (2.493 MHz highest) | ss (ff) | extracted core |
-| DSB noise figure at 1 MHz, frozen-LO estimate | 9 dB at most (7 dB stretch) | 6.63 dB | ss | extracted core |
-| Image rejection without mismatch | 35 dB at least | 54.8 dB | ff | extracted core |
-| Supply current at 1.5 V | 10 mA at most | 6.40 mA | tt | extracted core |
-| Op-amp phase margin, 4 op-amps, differential and common mode | 45 deg at least | 63.3 deg | tt | extracted core |
+| Conversion gain at 1 MHz, I and Q | 27 to 33 dB | 28.95 dB (30.69 dB highest) | ss (ff) | extracted core |
+| Baseband -3 dB corner | 1.5 to 2.7 MHz | 1.608 MHz (2.539 MHz highest) | ss (ff) | extracted core |
+| DSB noise figure at 1 MHz, frozen-LO estimate | 9 dB at most (7 dB stretch) | 6.43 dB (5.77 dB at tt) | ss | extracted core |
+| Image rejection without mismatch | 35 dB at least | 54.7 dB | ff | extracted core |
+| Supply current at 1.5 V | 10 mA at most | 7.57 mA | tt | extracted core |
+| Op-amp phase margin, 4 op-amps, differential and common mode | 45 deg at least | 70.7 deg | tt | extracted core |
 | Bias start-up after a supply ramp from zero | 10 us at most | 2.14 us | ss | extracted core |
-| Image rejection with mismatch, 20 samples at tt and 1.4 V | 90% of samples at 28 dB | 100% (34.4 dB lowest, 40.5 dB median) | tt | model equation |
-| Uncalibrated IIP2 with mismatch, 20 samples at tt and 1.4 V | 90% of samples at +35 dBm (+45 dBm stretch) | not met: 8 of the 18 samples that finished (+23.3 dBm lowest, +34.7 dBm median) | tt | model equation |
+| Image rejection with mismatch, 20 samples at tt and 1.4 V | 90% of samples at 28 dB | 100% (34.4 dB lowest, 40.4 dB median) | tt | model equation |
+| Uncalibrated IIP2 with mismatch, 20 samples at tt and 1.4 V | 90% of samples at +35 dBm (+45 dBm stretch) | not met: 7 of the first 8 samples at tt (+30.8 dBm lowest, +43.0 dBm median); 17 of 20 at ss (+29.1 dBm lowest, +39.7 dBm median) | tt, ss | model equation |
 | Model agreement in conversion gain | 0.5 dB at most | not built | | |
 
-Two of the twenty IIP2 samples ran past the 15 minutes that the bench then allowed, while another
-configuration shared the machine, so the row read "not measured". Each sample took 9.7 to 11.5 CPU
-minutes with the extracted core, against the 8 minutes planned. The IIP2 row stands in
-signoff/pending with three recorded attempts (Design failures, IIP2 with mismatch); the third
-raises the median of its first eight samples to +43.0 dBm, with 7 of 8 at +35 dBm, and is not in
-the circuit yet.
-
-Since that run the IIP2 bench steps its blocker with the running integral of a Blackman window in
-place of a raised cosine, because the raised-cosine step started a ring of the 20 MHz beat in the
-biquads that still moved the window means by up to 10 uV (Design failures, IIP2 with mismatch).
-Its deck run alone without mismatch at tt and 1.4 V reads the floor at +65.8 dBm (I) and +76.6 dBm
-(Q), on the circuit of commit 94ad1f8.
+The IIP2 figures at tt come from `signoff sim signoff/koumix.toml mc_iip2 --samples 8` on the
+working tree of commit 94ad1f8 with the mended blocker step of commit 7339d25 and the op-amp
+change of da1d056, which is the same circuit; the 20 samples at tt run in CI. The figures at ss
+come from `make mc CORNER=ss` on da1d056 (its table is kept under doc/ as Mismatch run at ss). The row stands in
+signoff/pending with three recorded attempts (Design failures, IIP2 with mismatch), of which the
+third is the circuit of da1d056. At ss the samples that miss are 3 (+29.1 dBm, I), 14 (+34.3 dBm,
+Q) and 17 (+32.5 dBm, I), the 10th percentile is +34.2 dBm, and the floor without mismatch reads
++89.6 dBm; image rejection with mismatch at ss holds in every sample (31.1 dB lowest, 37.0 dB
+median).
 
 The noise figure is an estimate from .noise with the LO frozen in phase LO0, because ngspice has no
 periodic noise analysis. One run at 401 MHz refers the noise of the source, the transconductor, the
@@ -60,29 +58,35 @@ switches and the bias to the input, and one run at 1 MHz takes the output noise 
 divided by the conversion gain that the same bench measures in a short transient. The frozen state
 sees no switched-capacitor resistance at the op-amp input, so the op-amp noise is underestimated.
 
-The project holds its own rows beside the specification's, in the same run:
+The project holds its own rows beside the specification's, from the same runs:
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
 | Gain equation from the transconductor's g_m per side | 27 to 33 dB | 28.48 dB | ss |
 | Vds - Vdsat of the transconductor's NMOS pair | 0.15 V at least | 0.286 V | ss |
 | LO rise and fall times, 10 to 90%, at the switch gates | 125 ps at most | 99.4 ps | ss |
-| Gap between adjacent LO phases at VCM plus the switch threshold | 0 ps at least | 5.7 ps (133 ps at ss) | ff |
+| Gap between adjacent LO phases at VCM plus the switch threshold | 0 ps at least | 5.7 ps (127 to 133 ps at ss) | ff |
 | Divider output with a 1.2 GHz clock | 600 MHz | 600 MHz | every corner |
 | Image rejection that the LO timing allows, clock duty 49.5% and 50.5% | 35 dB at least | 39.3 dB | ss, 49.5% |
 | Gating and driver current | 1.3 mA at most | 0.67 mA | tt |
-| -3 dB corner of the biquad alone | 1.5 to 2.7 MHz | 1.583 MHz (2.535 MHz highest) | ss (ff) |
-| Floor of the IIP2 bench without mismatch, tt and 1.4 V | +55 dBm at least | +64.9 dBm | tt |
+| -3 dB corner of the biquad alone | 1.5 to 2.7 MHz | 1.595 MHz (2.583 MHz highest) | ss (ff) |
+| Floor of the IIP2 bench without mismatch, tt and 1.4 V | +55 dBm at least | +68.2 dBm | tt |
+
+The floor comes from the nominal run of the same eight-sample IIP2 run as above (+82.7 dBm I,
++68.2 dBm Q).
 
 The supply current at tt splits as 2.91 mA for the transconductor, 0.22 mA for the divider, 0.67 mA
-for the gating and drivers, 2.47 mA for the four op-amps and 0.13 mA for the bias, read from the
-supply straps of each block in the same rx run. The noise bench's own conversion gain lies within
-0.01 dB of rx's at each corner.
+for the gating and drivers, 3.64 mA for the four op-amps and 0.13 mA for the bias, read from the
+supply straps of each block in the rx run at tt. The op-amps take 0.84 mA more than the plan's
+budget of 2.8 mA since the first op-amp of each channel runs at twice its bias for IIP2; the total
+stays within the plan's 7.9 mA. At ff (1.6 V, 70 C) the receiver draws 10.73 mA, of which 5.33 mA
+in the op-amps; the supply-current row holds at the typical corner only. The noise bench's own
+conversion gain lies within 0.01 dB of rx's at each corner.
 
-Across the 20 image-rejection samples the LO timing moves the Q gain by -0.25 to +0.30 dB and the
-quadrature by -0.31 to +0.56 degrees, and the biquads add -0.04 to +0.09 dB and -0.52 to +0.57
+Across the 20 image-rejection samples at tt the LO timing moves the Q gain by -0.25 to +0.30 dB and
+the quadrature by -0.31 to +0.56 degrees, and the biquads add -0.04 to +0.09 dB and -0.50 to +0.57
 degrees. On three mismatch seeds the equation reads within 0.8 dB of the whole-receiver transient
-of the same draws (Design failures, Window model blind to a late switch-on).
+of the same draws, on an earlier circuit (Design failures, Window model blind to a late switch-on).
 
 ## Mixer core layout
 
@@ -106,10 +110,11 @@ opposite plate order, so bip and bin extract at 426.7 and 422.7 fF.
 the pairings that the locked corners leave out: slow transistors cold with low passives, slow hot
 with high, fast hot at 1.4 V with high, fast cold at 1.6 V with low, and typical transistors hot
 with high passives and cold with low. Its table is kept under doc/ as Crossed corners. Every block works at
-each of them. The -3 dB corner leaves the window at two of them: the whole receiver reads 1.42 MHz
-with fast transistors and high passives at 70 C and 1.4 V, and 2.72 MHz with slow transistors and
-low passives at -10 C. The passive spread alone covers a ratio of about 1.76 against the window's
-1.8, so no centring holds both, and the pairing stands in signoff/pending.
+each of them. The -3 dB corner leaves the window at two of them: on commit da1d056 the whole
+receiver reads 1.474 MHz with fast transistors and high passives at 70 C and 1.4 V, and 2.736 MHz
+with slow transistors and low passives at -10 C, where the biquad alone reads 2.742 MHz. The
+passive spread alone covers a ratio of about 1.76 against the window's 1.8, so no centring holds
+both, and the pairing stands in signoff/pending.
 
 ## Commands
 
@@ -156,7 +161,9 @@ commit 7339d25 (`make check`) took 102 minutes of wall time and 719 CPU minutes,
 IIP2 samples took 1205 to 1794 CPU s each; its noise rows gave no value (Design failures, Noise
 bench's plot name). Every other row read the figures of the tables above, except that the IIP2 row
 read 9 of 20 samples (+23.4 dBm lowest, +34.7 dBm median) and the floor row +65.8 dBm, with the
-mended blocker step.
+mended blocker step. `make mc CORNER=ss` on commit da1d056 took 125 minutes of wall time with four
+to six other runs beside it for most of that time; its IIP2 transients took 1406 to 1980 CPU s a
+sample at ss.
 
 ## Interface
 
