@@ -2,6 +2,8 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
+# magic's rc file reads the kit's path from the environment
+export PDK_ROOT
 
 .PHONY: typ check deps test signoff pending mc core crossed model datasheet clean
 

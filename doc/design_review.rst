@@ -120,6 +120,19 @@ Second review
      - The project row lo_duty_image_rejection holds the image rejection that the LO timing
        allows at 49.5% and 50.5% clock duty to 35 dB at every corner, and core.toml holds the
        same figure on the extracted core (core_lo_image_rejection).
+   * - 5
+     - The gap between adjacent LO phases grows from 6 ps at ff to 127 to 133 ps at ss, so at ss
+       no switch is on for about a fifth of each LO period, and the transconductor's current
+       charges the RF port, which may cost gain or IIP2.
+     - may cost gain and IIP2
+     - Narrow the gap at ss only if a run shows the cost. On commit da1d056 none did, so the gap
+       stays as drawn: at ss the whole receiver's gain lies 0.46 to 0.47 dB over the gain equation from
+       the transconductor's g_m, against 0.16 to 0.19 dB at tt, and IIP2 at ss on mismatch seeds 1 to 8
+       reads 0.2 dB under tt on average (-5.3 to +7.1 dB a seed).
+     - The IIP2 bench prints the RF port's swing: without mismatch, each side swings 49.6 mV peak
+       to peak at ss (39.9 mV at tt) and the port 288 mV differential under the -29 dBm blocker
+       (236 mV at tt). Runs: signoff sim of rx and tca at each corner on da1d056, make mc
+       CORNER=ss on da1d056, and eight IIP2 samples at tt of the same circuit.
 
 Third review
 ------------

@@ -320,3 +320,10 @@ capacitance at the virtual ground helps less: with op-amp 1's gain at 20 MHz tak
 10 pF of shunt carries about a sixth of the blocker current that the 10.8 pF feedback capacitor
 carries, so doubling it would lower the residue by about 12% and add about 2 dB. That is an
 estimate, not a run.
+
+Kit path in an empty environment
+--------------------------------
+
+`bash .ci/run` in a fresh clone with an environment holding only PATH and an empty HOME stopped at
+`make core`: the kit's Magic rc file reads PDK_ROOT from the environment and otherwise looks under
+HOME, and the Makefile's default PDK_ROOT was not exported. The Makefile now exports it.
