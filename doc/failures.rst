@@ -241,11 +241,11 @@ the output of those samples lies within 3 uV of its final value.
 IIP2 with mismatch
 ------------------
 
-Uncalibrated IIP2 with mismatch misses its row. Each figure below is the worse channel of a
-sample at tt and 1.4 V from mc_iip2, with the same seeds in every run so that the runs pair up.
-On the schematic the first three samples read +35.5, +28.9 and +31.6 dBm. With the extracted
-core (signoff sim of mc_iip2 with 5 samples on commit c11b971) they read +33.6, +35.4, +23.3,
-+49.7 and +35.3 dBm, and the row's share is 0.4 against 0.9.
+Uncalibrated IIP2 with mismatch missed its row until the third attempt below. Each figure below is
+the worse channel of a sample at tt and 1.4 V from mc_iip2, with the same seeds in every run so
+that the runs pair up. On the schematic the first three samples read +35.5, +28.9 and +31.6 dBm.
+With the extracted core (signoff sim of mc_iip2 with 5 samples on commit c11b971) they read +33.6,
++35.4, +23.3, +49.7 and +35.3 dBm, and the row's share is 0.4 against 0.9.
 
 Single mismatches planted in the nominal schematic ranked the mechanisms. A 2 mV input offset on
 both op-amp 1 gave +48 dBm (I) and +56 dBm (Q), and a 1% wider input device +54 and +60 dBm. A
@@ -311,8 +311,12 @@ At ss and 1.4 V its 20 samples (`make mc CORNER=ss` on da1d056, table under Mism
 read 17 of 20 at +35 dBm: the worse channel +29.1 dBm lowest, +39.7 dBm median and +34.2 dBm at
 the 10th percentile. The samples that miss are 3 (+29.1 dBm, I), 14 (+34.3 dBm, Q) and 17
 (+32.5 dBm, I); sample 3 misses at tt as well. The floor without mismatch at ss reads +89.6 dBm, and
-image rejection with mismatch at ss holds in every sample (31.1 dB lowest). Three attempts are
-recorded, and the row stays pending with this best figure.
+image rejection with mismatch at ss holds in every sample (31.1 dB lowest).
+
+The row itself, judged at tt, is met with attempt 3: the clean-clone CI of commit 3e1de12 read 19
+of 20 samples at +35 dBm (share 0.95), the worse channel +30.8 dBm lowest (sample 3) and +43.0 dBm
+median, and the floor +68.2 dBm. Samples 1 to 8 read as in the eight-sample run above, to the
+digit. At ss the share is 0.85, which no row judges.
 
 What is left at the cause: op-amp 1 needs more loop gain at 20 MHz without its common-mode error
 growing with current, that is a common-mode feedback that holds at three times the bias. More shunt

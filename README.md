@@ -39,18 +39,18 @@ every sample. The Verilog-A model is not built yet.
 | Op-amp phase margin, 4 op-amps, differential and common mode | 45 deg at least | 70.7 deg | tt | extracted core |
 | Bias start-up after a supply ramp from zero | 10 us at most | 2.14 us | ss | extracted core |
 | Image rejection with mismatch, 20 samples at tt and 1.4 V | 90% of samples at 28 dB | 100% (34.4 dB lowest, 40.4 dB median) | tt | model equation |
-| Uncalibrated IIP2 with mismatch, 20 samples at tt and 1.4 V | 90% of samples at +35 dBm (+45 dBm stretch) | not met: 7 of the first 8 samples at tt (+30.8 dBm lowest, +43.0 dBm median); 17 of 20 at ss (+29.1 dBm lowest, +39.7 dBm median) | tt, ss | model equation |
+| Uncalibrated IIP2 with mismatch, 20 samples at tt and 1.4 V | 90% of samples at +35 dBm (+45 dBm stretch) | 95%, 19 of 20 at tt (+30.8 dBm lowest, +43.0 dBm median); 17 of 20 at ss (+29.1 dBm lowest, +39.7 dBm median); stretch not met | tt (ss) | model equation |
 | Model agreement in conversion gain | 0.5 dB at most | not built | | |
 
-The IIP2 figures at tt come from `signoff sim signoff/koumix.toml mc_iip2 --samples 8` on the
-working tree of commit 94ad1f8 with the mended blocker step of commit 7339d25 and the op-amp
-change of da1d056, which is the same circuit; the 20 samples at tt run in CI. The figures at ss
-come from `make mc CORNER=ss` on da1d056 (its table is kept under doc/ as Mismatch run at ss). The row stands in
-signoff/pending with three recorded attempts (Design failures, IIP2 with mismatch), of which the
-third is the circuit of da1d056. At ss the samples that miss are 3 (+29.1 dBm, I), 14 (+34.3 dBm,
-Q) and 17 (+32.5 dBm, I), the 10th percentile is +34.2 dBm, and the floor without mismatch reads
-+89.6 dBm; image rejection with mismatch at ss holds in every sample (31.1 dB lowest, 37.0 dB
-median).
+The IIP2 figures at tt come from the clean-clone CI of commit 3e1de12 (`bash .ci/run`), whose
+circuit is that of da1d056; its other rows read the figures of this table to the digit. The row is
+judged at the typical corner and met there, with the third of three recorded attempts (Design
+failures, IIP2 with mismatch). The stretch row (+45 dBm) reads 0, because the bench reports a
+channel within 20 dB of its +55 dBm floor as the lower bound +35 dBm. The figures at ss come from
+`make mc CORNER=ss` on da1d056 (its table is kept under doc/ as Mismatch run at ss). At ss the
+samples that miss are 3 (+29.1 dBm, I), 14 (+34.3 dBm, Q) and 17 (+32.5 dBm, I), the 10th
+percentile is +34.2 dBm, and the floor without mismatch reads +89.6 dBm; image rejection with
+mismatch at ss holds in every sample (31.1 dB lowest, 37.0 dB median).
 
 The noise figure is an estimate from .noise with the LO frozen in phase LO0, because ngspice has no
 periodic noise analysis. One run at 401 MHz refers the noise of the source, the transconductor, the
@@ -72,8 +72,7 @@ The project holds its own rows beside the specification's, from the same runs:
 | -3 dB corner of the biquad alone | 1.5 to 2.7 MHz | 1.595 MHz (2.583 MHz highest) | ss (ff) |
 | Floor of the IIP2 bench without mismatch, tt and 1.4 V | +55 dBm at least | +68.2 dBm | tt |
 
-The floor comes from the nominal run of the same eight-sample IIP2 run as above (+82.7 dBm I,
-+68.2 dBm Q).
+The floor comes from the nominal run of the same CI (+82.7 dBm I, +68.2 dBm Q).
 
 The supply current at tt splits as 2.91 mA for the transconductor, 0.22 mA for the divider, 0.67 mA
 for the gating and drivers, 3.64 mA for the four op-amps and 0.13 mA for the bias, read from the
@@ -161,7 +160,9 @@ commit 7339d25 (`make check`) took 102 minutes of wall time and 719 CPU minutes,
 IIP2 samples took 1205 to 1794 CPU s each; its noise rows gave no value (Design failures, Noise
 bench's plot name). Every other row read the figures of the tables above, except that the IIP2 row
 read 9 of 20 samples (+23.4 dBm lowest, +34.7 dBm median) and the floor row +65.8 dBm, with the
-mended blocker step. `make mc CORNER=ss` on commit da1d056 took 125 minutes of wall time with four
+mended blocker step. The clean-clone CI of commit 3e1de12 took 117 minutes of wall time and 794
+CPU minutes, of which the 20 IIP2 samples took 1543 to 1969 CPU s each. `make mc CORNER=ss` on
+commit da1d056 took 125 minutes of wall time with four
 to six other runs beside it for most of that time; its IIP2 transients took 1406 to 1980 CPU s a
 sample at ss.
 
