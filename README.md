@@ -43,10 +43,11 @@ every sample. The Verilog-A model is not built yet.
 | Model agreement in conversion gain | 0.5 dB at most | not built | | |
 
 The IIP2 figures at tt come from the clean-clone CI of commit 3e1de12 (`bash .ci/run`), whose
-circuit is that of da1d056; its other rows read the figures of this table to the digit. The row is
-judged at the typical corner and met there, with the third of three recorded attempts (Design
-failures, IIP2 with mismatch). The stretch row (+45 dBm) reads 0, because the bench reports a
-channel within 20 dB of its +55 dBm floor as the lower bound +35 dBm. The figures at ss come from
+circuit is that of da1d056; its other rows read the figures of this table to the digit. That CI
+failed only because signoff/pending still listed the IIP2 row, which it met; the row is gone since.
+The row is judged at the typical corner and met there, with the third of three recorded attempts
+(Design failures, IIP2 with mismatch). The stretch row (+45 dBm) reads 0, because the bench reports
+a channel within 20 dB of its +55 dBm floor as the lower bound +35 dBm. The figures at ss come from
 `make mc CORNER=ss` on da1d056 (its table is kept under doc/ as Mismatch run at ss). At ss the
 samples that miss are 3 (+29.1 dBm, I), 14 (+34.3 dBm, Q) and 17 (+32.5 dBm, I), the 10th
 percentile is +34.2 dBm, and the floor without mismatch reads +89.6 dBm; image rejection with
@@ -72,7 +73,9 @@ The project holds its own rows beside the specification's, from the same runs:
 | -3 dB corner of the biquad alone | 1.5 to 2.7 MHz | 1.595 MHz (2.583 MHz highest) | ss (ff) |
 | Floor of the IIP2 bench without mismatch, tt and 1.4 V | +55 dBm at least | +68.2 dBm | tt |
 
-The floor comes from the nominal run of the same CI (+82.7 dBm I, +68.2 dBm Q).
+The floor comes from the nominal run of the same CI, which reads the worse channel only; the
+nominal run beside eight IIP2 samples of the same circuit (signoff sim of mc_iip2 on the working
+tree of commit 94ad1f8 with this circuit) read +82.7 dBm (I) and +68.2 dBm (Q).
 
 The supply current at tt splits as 2.91 mA for the transconductor, 0.22 mA for the divider, 0.67 mA
 for the gating and drivers, 3.64 mA for the four op-amps and 0.13 mA for the bias, read from the
@@ -158,13 +161,12 @@ samples of the third attempt (Design failures, IIP2 with mismatch). The minutes 
 signoff/koumix.toml, which are time-outs, leave room for that machine. On it the clean-clone CI of
 commit 7339d25 (`make check`) took 102 minutes of wall time and 719 CPU minutes, of which the 20
 IIP2 samples took 1205 to 1794 CPU s each; its noise rows gave no value (Design failures, Noise
-bench's plot name). Every other row read the figures of the tables above, except that the IIP2 row
-read 9 of 20 samples (+23.4 dBm lowest, +34.7 dBm median) and the floor row +65.8 dBm, with the
-mended blocker step. The clean-clone CI of commit 3e1de12 took 117 minutes of wall time and 794
-CPU minutes, of which the 20 IIP2 samples took 1543 to 1969 CPU s each. `make mc CORNER=ss` on
-commit da1d056 took 125 minutes of wall time with four
-to six other runs beside it for most of that time; its IIP2 transients took 1406 to 1980 CPU s a
-sample at ss.
+bench's plot name). In it the IIP2 row read 9 of 20 samples (+23.4 dBm lowest, +34.7 dBm median)
+and the floor row +65.8 dBm, with the mended blocker step. The clean-clone CI of commit 3e1de12
+took 117 minutes of wall time and 794 CPU minutes, of which the 20 IIP2 samples took 1543 to 1969
+CPU s each. `make mc CORNER=ss` on commit da1d056 took 125 minutes of wall time with four to six
+other runs beside it for most of that time; its IIP2 transients took 1406 to 1980 CPU s a sample at
+ss.
 
 ## Interface
 
