@@ -15,10 +15,6 @@ from koumix import iip2, measure, raw, spice  # noqa: E402
 
 CELLS = ["koumix_biquad", "koumix"]
 
-# the project row iip2_floor holds this bench without mismatch to this reading. the schematic
-# read +82 dBm, but the extracted core reads about +65 dBm, which can't resolve the +45 dBm stretch
-FLOOR_DBM = 55.0
-
 SCHEDULE = iip2.SCHEDULE
 
 # with the default trtol of 7 the window means wander by 10 to 20 uV with the time-step pattern and
@@ -96,7 +92,7 @@ def main():
         gain_cpu = cpu_seconds()
         plot = blocker_run(folder)
         blocker_cpu = cpu_seconds() - gain_cpu
-        readings = iip2.read_run(plot, SCHEDULE, gain, FLOOR_DBM)
+        readings = iip2.read_run(plot, SCHEDULE, gain, iip2.FLOOR_DBM)
         swing = port_swing(plot)
     except (RuntimeError, raw.RawError, measure.MeasureError) as error:
         print(f"Error: mc_iip2 bench: {error}")
@@ -114,7 +110,7 @@ def main():
         print(f"iip2_{channel}_raw_dbm = {reading.raw_dbm:.3f}")
         print(f"iip2_{channel}_dbm = {reading.dbm:.3f}")
         if reading.bounded:
-            print(f"note: channel {channel} reads within {iip2.FLOOR_MARGIN_DB:g} dB of the {FLOOR_DBM:g} dBm floor, "
+            print(f"note: channel {channel} reads within {iip2.FLOOR_MARGIN_DB:g} dB of the {iip2.FLOOR_DBM:g} dBm floor, "
                   f"so {reading.dbm:g} dBm is a lower bound")
         elif not reading.slope_ok:
             print(f"note: channel {channel} shift grows {reading.slope_db:.2f} dB, not {iip2.SLOPE_DB:g} +/- "
@@ -127,7 +123,7 @@ def main():
     print(f"iip2_ok = {int(all(reading.meets(bar_dbm) for reading in readings.values()))}")
     print(f"iip2_stretch_ok = {int(all(reading.meets(stretch_dbm) for reading in readings.values()))}")
     if any(reading.bounded and not reading.meets(stretch_dbm) for reading in readings.values()):
-        print(f"note: iip2_stretch_ok is 0 because the {FLOOR_DBM:g} dBm floor can't resolve the {stretch_dbm:g} dBm bar")
+        print(f"note: iip2_stretch_ok is 0 because the {iip2.FLOOR_DBM:g} dBm floor can't resolve the {stretch_dbm:g} dBm bar")
     print(f"cpu_gain_s = {gain_cpu:.1f}")
     print(f"cpu_blocker_s = {blocker_cpu:.1f}")
     return 0

@@ -13,6 +13,9 @@ BEAT_HZ = 20e6
 BLOCKER_HZ = LO_HZ + BEAT_HZ
 LEVELS_DBM = (-35.0, -29.0)
 ETA = 0.9
+# the project row iip2_floor holds the bench without mismatch to this reading. the schematic
+# read +82 dBm, but the extracted core reads about +65 dBm, which can't resolve the +45 dBm stretch
+FLOOR_DBM = 55.0
 FLOOR_MARGIN_DB = 20.0
 SLOPE_DB = 12.0
 SLOPE_TOLERANCE_DB = 1.0

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from koumix import iip2
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -163,7 +165,8 @@ def mismatch(folder, corner):
         "",
         f"`make mc CORNER={corner}` on commit {run_commit(folder)}: {len(samples)} samples at 1.4 V through the",
         "mismatch benches mc_ir and mc_iip2, each figure through the model's equations. A channel",
-        "that reads within 20 dB of the bench's +55 dBm floor is given as the lower bound +35 dBm; the",
+        f"that reads within {iip2.FLOOR_MARGIN_DB:g} dB of the bench's {iip2.FLOOR_DBM:+g} dBm floor is given as the lower bound "
+        f"{iip2.FLOOR_DBM - iip2.FLOOR_MARGIN_DB:+g} dBm; the",
         "last column is the worse channel as read, without that bound.",
         "",
         ".. list-table::",
