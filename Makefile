@@ -28,6 +28,8 @@ check: test core signoff pending
 core:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/koumix_core.tcl </dev/null
 	test -s build/core/koumix_core.gds
+	signoff extract signoff/core.toml koumix_core
+	$(PYTHON) -m koumix.reduce build/extracted/koumix_core.spice build/core/koumix_core.spice
 
 # a missed row still leaves its values, and the table records it
 crossed: deps core

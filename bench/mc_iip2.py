@@ -19,8 +19,9 @@ SCHEDULE = iip2.SCHEDULE
 
 # with the default trtol of 7 the window means wander by 10 to 20 uV with the time-step pattern and
 # the floor reads about +52 dBm on the schematic; trtol = 1 reads +70 dBm or more for about a third
-# more CPU
-OPTIONS = ".option reltol=1e-3 trtol=1"
+# more CPU. klu reads the same window means as the default sparse solver within 0.3 uV for a
+# third less CPU
+OPTIONS = ".option reltol=1e-3 trtol=1 klu"
 
 SAVED = ["v(outip)", "v(outin)", "v(outqp)", "v(outqn)", "v(xrx.rfip)", "v(xrx.rfin)"]
 

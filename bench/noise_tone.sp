@@ -20,6 +20,8 @@ clqn outqn 0 2p
 .include divider_start.inc
 
 .save v(rfp) v(rfn) v(outip) v(outin)
+* klu reads the same waveforms as the default sparse solver for about a fifth less CPU
+.options klu
 .tran 20p 1.8u 0.79u
 
 .control

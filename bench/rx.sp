@@ -45,6 +45,8 @@ clqn outqn 0 2p
 
 .save v(rfp) v(rfn) v(outip) v(outin) v(outqp) v(outqn) i(vsupply)
 .save @r.xrx.rsupply_tca[i] @r.xrx.rsupply_div[i] @r.xrx.rsupply_core[i] @r.xrx.rsupply_bb[i] @r.xrx.rsupply_bias[i]
+* klu reads the same waveforms as the default sparse solver for about a fifth less CPU
+.options klu
 .tran 20p 3u 0.99u
 
 .control

@@ -331,3 +331,33 @@ Kit path in an empty environment
 `bash .ci/run` in a fresh clone with an environment holding only PATH and an empty HOME stopped at
 `make core`: the kit's Magic rc file reads PDK_ROOT from the environment and otherwise looks under
 HOME, and the Makefile's default PDK_ROOT was not exported. The Makefile now exports it.
+
+CI past its time limit
+----------------------
+
+The clean-clone CI of commit 3e1de12 took 117 minutes of wall time and 794 CPU minutes on 8 cores,
+and the CI that lands a commit stopped at its limit of 7200 s. The mismatch IIP2 bench alone took
+20 samples of 1543 to 1969 CPU s, against 8 CPU minutes a sample that the plan allows.
+
+A profile of the first 300 ns of the blocker deck at tt and 1.4 V without mismatch (one ngspice
+thread alone on the machine, `rusage all`) showed where the time goes: 206 s in all, 152 s of it
+in loading the devices and 29 s in factoring a matrix of 1709 equations, at 15 ps a time point and
+3.7 iterations a point. Two causes were cut, and neither moves a figure:
+
+- The sparse solver: ngspice's KLU solver reads the same window means within 0.25 uV and takes
+  141 s. It refuses .noise, so only the transient decks set it (rx, the noise bench's gain
+  transient and the IIP2 blocker deck).
+- Parallel fingers: Magic writes each finger of the core's switches and drivers as a device of its
+  own, 160 transistors where the schematic has 48, and 299 in the whole receiver. `make core` now
+  merges fingers that share their nets, model, w and l into one instance with m = mult = n
+  (koumix/reduce.py), and the receiver's benches simulate that netlist. With KLU it takes 79 s.
+
+Tried and rejected: device bypass (151 s, but the outputs moved by 59 uV during the start-up),
+Gear integration (257 s) and a shorter blocker schedule. Ramps and settling of 250 and 250 ns, or
+200 and 200 ns, in place of 300 and 350 ns, moved the readings of samples 1 to 3 by up to 1.8 dB
+(sample 2, Q) and 3 dB (sample 1, I): in sample 1 the I output still moves by 20 uV for 400 ns
+after each step, so the windows keep their settling.
+
+ngspice draws one threshold offset per transistor instance, in netlist order, so with 112 fewer
+instances in the core every later draw changes as well: the mismatch samples since the merge are a
+new draw of the same spread, not the samples above.
