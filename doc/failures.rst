@@ -342,7 +342,8 @@ and the CI that lands a commit stopped at its limit of 7200 s. The mismatch IIP2
 A profile of the first 300 ns of the blocker deck at tt and 1.4 V without mismatch (one ngspice
 thread alone on the machine, `rusage all`) showed where the time goes: 206 s in all, 152 s of it
 in loading the devices and 29 s in factoring a matrix of 1709 equations, at 15 ps a time point and
-3.7 iterations a point. Two causes were cut, and neither moves a figure:
+3.7 iterations a point. Two causes were cut, and neither moves a figure without mismatch (the lo
+bench at tt reads the same to the digit with the merged netlist):
 
 - The sparse solver: ngspice's KLU solver reads the same window means within 0.25 uV and takes
   141 s. It refuses .noise, so only the transient decks set it (rx, the noise bench's gain
