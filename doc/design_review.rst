@@ -167,8 +167,9 @@ Third review
      - A core fault planted in the schematic alone changes nothing once the extracted core is
        simulated, and a layout fault without a rebuild checks the old GDS.
      - fails the faults check
-     - Each core fault patches the schematic and the layout script together and has
-       build = "make core".
+     - Each core fault patches the schematic and the layout script together and rebuilds: the
+       layout fault with build = "make core", the gating-driver fault with build = "make extracted",
+       which also writes the merged netlist that the receiver's benches simulate.
      - signoff's faults check: tests/faults/gating_driver.patch must fail image_rejection_model and
        tests/faults/shunt_contact.patch must fail lvs of the drawn core.
    * - 12

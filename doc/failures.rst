@@ -349,7 +349,7 @@ bench at tt reads the same to the digit with the merged netlist):
   141 s. It refuses .noise, so only the transient decks set it (rx, the noise bench's gain
   transient and the IIP2 blocker deck).
 - Parallel fingers: Magic writes each finger of the core's switches and drivers as a device of its
-  own, 160 transistors where the schematic has 48, and 299 in the whole receiver. `make core` now
+  own, 160 transistors where the schematic has 48, and 299 in the whole receiver. `make extracted` now
   merges fingers that share their nets, model, w and l into one instance with m = mult = n
   (koumix/reduce.py), and the receiver's benches simulate that netlist. With KLU it takes 79 s.
 
