@@ -337,7 +337,8 @@ CI past its time limit
 
 The clean-clone CI of commit 3e1de12 took 117 minutes of wall time and 794 CPU minutes on 8 cores,
 and the CI that lands a commit stopped at its limit of 7200 s. The mismatch IIP2 bench alone took
-20 samples of 1543 to 1969 CPU s, against 8 CPU minutes a sample that the plan allows.
+20 samples of 1543 to 1969 CPU s, against 8 CPU minutes a sample that Koumix architecture
+(Verification) allows.
 
 A profile of the first 300 ns of the blocker deck at tt and 1.4 V without mismatch (one ngspice
 thread alone on the machine, `rusage all`) showed where the time goes: 206 s in all, 152 s of it
@@ -362,3 +363,8 @@ after each step, so the windows keep their settling.
 ngspice draws one threshold offset per transistor instance, in netlist order, so with 112 fewer
 instances in the core every later draw changes as well: the mismatch samples since the merge are a
 new draw of the same spread, not the samples above.
+
+With both, the clean-clone CI of commit eb59886 took 51 minutes of wall time, and the IIP2 bench's
+transient 638 to 764 CPU s a sample: still over the 8 minutes, which stands in signoff/pending.
+Its new draw met the IIP2 row with 19 of 20 samples (+32.1 dBm lowest, +43.7 dBm median) and the
+image-rejection row with 20 of 20 (31.6 dB lowest, 39.5 dB median); the floor read +68.8 dBm.

@@ -19,11 +19,15 @@ static CMOS, and a constant-gm bias makes the gain follow a resistor ratio.
 
 ## Results
 
-Every figure below comes from commit da1d056 (2026-12-20), from `signoff sim signoff/koumix.toml
-BENCH --corner C`, one bench at one corner a run, at the corners tt (1.5 V, 27 C), ss (1.4 V,
--10 C, passives high) and ff (1.6 V, 70 C, passives low), except where a row names another run. In
-these runs the mixer core is simulated as extracted from its drawn layout (capacitance only), and
-the other blocks as schematics with junction areas and estimated wire loads between blocks.
+Every figure below comes from the clean-clone CI of commit eb59886 (`bash .ci/run`, 2026-12-20),
+at the corners tt (1.5 V, 27 C), ss (1.4 V, -10 C, passives high) and ff (1.6 V, 70 C, passives
+low), except where a row names another run. In that run the mixer core is simulated as extracted
+from its drawn layout (capacitance only), with each transistor's parallel fingers merged into one
+instance (Design failures, CI past its time limit), and the other blocks as schematics with
+junction areas and estimated wire loads between blocks. The figures without mismatch in the tables
+below, and the rx run's figures at tt, read as in single-bench runs (`signoff sim`) of
+commit da1d056, before the fingers were merged, to the printed digits, but for the image rejection
+at ff (54.694 against 54.696 dB) and the IIP2 bench's floor.
 signoff calls the rows "met on the schematic" because four of the five cells are schematics. The
 two mismatch rows are taken through the model's equations in koumix/ from short transistor runs of
 every sample. The Verilog-A model is not built yet.
@@ -38,20 +42,24 @@ every sample. The Verilog-A model is not built yet.
 | Supply current at 1.5 V | 10 mA at most | 7.57 mA | tt | extracted core |
 | Op-amp phase margin, 4 op-amps, differential and common mode | 45 deg at least | 70.7 deg | tt | extracted core |
 | Bias start-up after a supply ramp from zero | 10 us at most | 2.14 us | ss | extracted core |
-| Image rejection with mismatch, 20 samples at tt and 1.4 V | 90% of samples at 28 dB | 100% (34.4 dB lowest, 40.4 dB median) | tt | model equation |
-| Uncalibrated IIP2 with mismatch, 20 samples at tt and 1.4 V | 90% of samples at +35 dBm (+45 dBm stretch) | 95%, 19 of 20 at tt (+30.8 dBm lowest, +43.0 dBm median); 17 of 20 at ss (+29.1 dBm lowest, +39.7 dBm median); stretch not met | tt (ss) | model equation |
+| Image rejection with mismatch, 20 samples at tt and 1.4 V | 90% of samples at 28 dB | 100% (31.6 dB lowest, 39.5 dB median) | tt | model equation |
+| Uncalibrated IIP2 with mismatch, 20 samples at tt and 1.4 V | 90% of samples at +35 dBm (+45 dBm stretch) | 95%, 19 of 20 at tt (+32.1 dBm lowest, +43.7 dBm median); stretch not met | tt | model equation |
 | Model agreement in conversion gain | 0.5 dB at most | not built | | |
 
-The IIP2 figures at tt come from the clean-clone CI of commit 3e1de12 (`bash .ci/run`), whose
-circuit is that of da1d056; its other rows read the figures of this table to the digit. That CI
-failed only because signoff/pending still listed the IIP2 row, which it met; the row is gone since.
-The row is judged at the typical corner and met there, with the third of three recorded attempts
-(Design failures, IIP2 with mismatch). The stretch row (+45 dBm) reads 0, because the bench reports
-a channel within 20 dB of its +55 dBm floor as the lower bound +35 dBm. The figures at ss come from
-`make mc CORNER=ss` on da1d056 (its table is kept under doc/ as Mismatch run at ss). At ss the
-samples that miss are 3 (+29.1 dBm, I), 14 (+34.3 dBm, Q) and 17 (+32.5 dBm, I), the 10th
-percentile is +34.2 dBm, and the floor without mismatch reads +89.6 dBm; image rejection with
-mismatch at ss holds in every sample (31.1 dB lowest, 37.0 dB median).
+The IIP2 row is judged at the typical corner and met there, with the third of three recorded
+attempts (Design failures, IIP2 with mismatch). Since the fingers are merged, ngspice draws fewer
+threshold offsets in the core, so every later draw differs and the samples are a new draw of the
+same spread: sample 19 misses (+32.1 dBm, I), samples 4 and 11 read +35.1 and +35.3 dBm, and the
+worse channels of the others read +36.8 to +62.5 dBm. The clean-clone CI of commit 3e1de12, with
+the fingers apart, read 19 of 20 as well (+30.8 dBm lowest, +43.0 dBm median). The stretch row
+(+45 dBm) reads 0, because the bench reports a channel within 20 dB of its +55 dBm floor as the
+lower bound +35 dBm.
+
+`make mc CORNER=ss` on da1d056, with the fingers apart, read 17 of 20 samples at +35 dBm at ss
+(+29.1 dBm lowest, +39.7 dBm median, +34.2 dBm at the 10th percentile; misses: samples 3, 14 and
+17), a floor of +89.6 dBm without mismatch, and image rejection with mismatch in every sample
+(31.1 dB lowest, 37.0 dB median). Its table is kept under doc/ as Mismatch run at ss. No row judges
+IIP2 at ss.
 
 The noise figure is an estimate from .noise with the LO frozen in phase LO0, because ngspice has no
 periodic noise analysis. One run at 401 MHz refers the noise of the source, the transconductor, the
@@ -71,11 +79,11 @@ The project holds its own rows beside the specification's, from the same runs:
 | Image rejection that the LO timing allows, clock duty 49.5% and 50.5% | 35 dB at least | 39.3 dB | ss, 49.5% |
 | Gating and driver current | 1.3 mA at most | 0.67 mA | tt |
 | -3 dB corner of the biquad alone | 1.5 to 2.7 MHz | 1.595 MHz (2.583 MHz highest) | ss (ff) |
-| Floor of the IIP2 bench without mismatch, tt and 1.4 V | +55 dBm at least | +68.2 dBm | tt |
+| Floor of the IIP2 bench without mismatch, tt and 1.4 V | +55 dBm at least | +68.8 dBm | tt |
 
-The floor comes from the nominal run of the same CI, which reads the worse channel only; the
-nominal run beside eight IIP2 samples of the same circuit (signoff sim of mc_iip2 on the working
-tree of commit 94ad1f8 with this circuit) read +82.7 dBm (I) and +68.2 dBm (Q).
+The floor's run reads +68.8 dBm (I) and +69.9 dBm (Q); with the fingers apart and the sparse solver
+it read +82.7 dBm (I) and +68.2 dBm (Q) (signoff sim of mc_iip2 on the working tree of commit
+94ad1f8 with this circuit).
 
 The supply current at tt splits as 2.91 mA for the transconductor, 0.22 mA for the divider, 0.67 mA
 for the gating and drivers, 3.64 mA for the four op-amps and 0.13 mA for the bias, read from the
@@ -85,8 +93,8 @@ stays within the plan's 7.9 mA. At ff (1.6 V, 70 C) the receiver draws 10.73 mA,
 in the op-amps; the supply-current row holds at the typical corner only. The noise bench's own
 conversion gain lies within 0.01 dB of rx's at each corner.
 
-Across the 20 image-rejection samples at tt the LO timing moves the Q gain by -0.25 to +0.30 dB and
-the quadrature by -0.31 to +0.56 degrees, and the biquads add -0.04 to +0.09 dB and -0.50 to +0.57
+Across the 20 image-rejection samples at tt the LO timing moves the Q gain by -0.30 to +0.45 dB and
+the quadrature by -0.20 to +0.33 degrees, and the biquads add -0.05 to +0.07 dB and -0.45 to +0.42
 degrees. On three mismatch seeds the equation reads within 0.8 dB of the whole-receiver transient
 of the same draws, on an earlier circuit (Design failures, Window model blind to a late switch-on).
 
@@ -135,38 +143,28 @@ signoff/pending. Magic, netgen and KLayout must be installed as well, for the dr
 
 ## CPU time
 
-Each simulation is one ngspice thread. The times are wall times of the runs in the `make check`
-above, with eight or more runs sharing the 8 cores, so they overstate CPU time a little. The
-mismatch benches print their own CPU time.
+Each simulation is one ngspice thread. The table gives the wall time of each run in the clean-clone
+CI of commit eb59886, with eight runs sharing the 8 cores of an Intel Xeon at 2.0 GHz, so it
+overstates CPU time a little; the IIP2 bench prints the CPU time of its own transient.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| rx (3 us whole-receiver transient and its measurement) | 972 s | 992 s | 998 s |
-| noise (1.8 us gain transient and two frozen-LO .noise runs) | 662 s | 689 s | 716 s |
-| loop (eight loop-gain probes) | 5 s | 13 s | 5 s |
-| startup (20 us from a supply ramp) | 7 s | 8 s | 7 s |
-| tca, biquad | 1 s or less | 1 s or less | 1 s or less |
-| lo (each of three clock duty cycles) | 9 to 13 s | 9 to 10 s | 10 to 13 s |
+| rx (3 us whole-receiver transient and its measurement) | 783 s | 780 s | 809 s |
+| noise (1.8 us gain transient and two frozen-LO .noise runs) | 459 s | 453 s | 470 s |
+| loop (eight loop-gain probes) | 7 s | 10 s | 8 s |
+| startup (20 us from a supply ramp) | 13 s | 9 s | 10 s |
+| tca, biquad | 2 s or less | 2 s or less | 2 s or less |
+| lo (each of three clock duty cycles) | 8 to 9 s | 8 to 14 s | 7 to 10 s |
 | mc_ir, a sample at tt and 1.4 V | 30 to 45 s | | |
-| mc_iip2, a sample at tt and 1.4 V (CPU of its transient) | 581 to 688 s | | |
+| mc_iip2, a sample at tt and 1.4 V (CPU of its transient) | 638 to 764 s | | |
 
-`make check` took 52 minutes of wall time and 278 CPU minutes, with `make crossed` running beside
-it for the first 17 minutes. The mismatch IIP2 run alone takes about 220 of those CPU minutes.
-
-The runs since commit 94ad1f8 were made on a slower machine (Intel Xeon at 2.0 GHz, 8 cores), where
-the same work takes 2 to 3 times as long. The lo bench at tt took 72 s for its three runs one after
-another, against 27 to 39 s above. The IIP2 bench's transient took 1675 to 2162 CPU s a run at tt
-and 1.4 V with eight runs sharing the cores, in the nominal runs of its deck and the first eight
-samples of the third attempt (Design failures, IIP2 with mismatch). The minutes of each bench in
-signoff/koumix.toml, which are time-outs, leave room for that machine. On it the clean-clone CI of
-commit 7339d25 (`make check`) took 102 minutes of wall time and 719 CPU minutes, of which the 20
-IIP2 samples took 1205 to 1794 CPU s each; its noise rows gave no value (Design failures, Noise
-bench's plot name). In it the IIP2 row read 9 of 20 samples (+23.4 dBm lowest, +34.7 dBm median)
-and the floor row +65.8 dBm, with the mended blocker step. The clean-clone CI of commit 3e1de12
-took 117 minutes of wall time and 794 CPU minutes, of which the 20 IIP2 samples took 1543 to 1969
-CPU s each. `make mc CORNER=ss` on commit da1d056 took 125 minutes of wall time with four to six
-other runs beside it for most of that time; its IIP2 transients took 1406 to 1980 CPU s a sample at
-ss.
+That CI took 51 minutes of wall time (`bash .ci/run`, 3036 s), of which the koumix configuration's
+rows took 2823 s and its faults 160 s. Koumix architecture (Verification) allows the IIP2 bench 8
+CPU minutes a sample; it takes 11 to 13, and that stands in signoff/pending. Before the core's
+fingers were merged and the transient decks took the KLU solver, the clean-clone CI of commit
+3e1de12 took 117 minutes of wall time and 794 CPU minutes on the same machine, with IIP2 samples of
+1543 to 1969 CPU s (Design failures, CI past its time limit). The minutes of each bench in
+signoff/koumix.toml are time-outs.
 
 ## Interface
 
