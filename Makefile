@@ -16,7 +16,7 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps extracted
+signoff: deps extracted build/model/koumix.osdi
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
@@ -49,7 +49,16 @@ mc: deps extracted
 	$(PYTHON) -m koumix.tables mc build/signoff/mc_$(CORNER) $(CORNER) doc/mc_$(CORNER).rst
 	if [ "$(CORNER)" = tt ]; then $(PYTHON) bench/mc_ir_rx.py --seeds 1 2 3 --record doc/mc_ir_against_rx.txt; fi
 
-model datasheet:
+# the baseband model, compiled from source; the model bench loads it
+build/model/koumix.osdi: model/koumix.va
+	mkdir -p build/model
+	openvaf model/koumix.va -o $@
+
+model: build/model/koumix.osdi
+	@echo "make model: the blocker sweeps are not built yet; they stand in signoff/pending" >&2
+	@exit 1
+
+datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 

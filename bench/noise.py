@@ -28,10 +28,7 @@ def deck(name, body, folder):
 
 def own_gain_db(folder):
     plot = raw.last(folder / "tone.raw", "transient")
-    rf_hz = rx_post.LO_HZ + OFFSET_HZ
-    reference = measure.pair_phasors(plot, "v(rfp)", "v(rfn)", WINDOW_S, rx_post.RF_STEP_S, [rf_hz])[rf_hz]
-    baseband = measure.pair_phasors(plot, "v(outip)", "v(outin)", WINDOW_S, rx_post.BASEBAND_STEP_S, [OFFSET_HZ])
-    return measure.gain_db(baseband[OFFSET_HZ], reference)
+    return rx_post.tone_gain_db(plot, "i", OFFSET_HZ, WINDOW_S)
 
 
 def spot(folder, name):

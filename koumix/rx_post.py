@@ -16,6 +16,14 @@ RF_STEP_S = 5e-12
 BASEBAND_STEP_S = 100e-12
 
 
+def tone_gain_db(plot, channel, offset_hz, window):
+    """Conversion gain of one channel for a single tone offset_hz above the LO, over the window."""
+    rf_hz = LO_HZ + offset_hz
+    reference = measure.pair_phasors(plot, "v(rfp)", "v(rfn)", window, RF_STEP_S, [rf_hz])[rf_hz]
+    output = measure.pair_phasors(plot, f"v(out{channel}p)", f"v(out{channel}n)", window, BASEBAND_STEP_S, [offset_hz])
+    return measure.gain_db(output[offset_hz], reference)
+
+
 def figures(plot):
     """Every figure of the run, from one transient plot."""
     rf = measure.pair_phasors(plot, "v(rfp)", "v(rfn)", WINDOW_S, RF_STEP_S, [LO_HZ + tone for tone in TONES_HZ])

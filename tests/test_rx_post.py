@@ -66,3 +66,12 @@ def test_missing_raw_file_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert rx_post.main() == 1
     assert "no such raw file" in capsys.readouterr().out
+
+
+def test_one_tone_gain_reads_the_amplitude_ratio():
+    post = rx_post
+    time = np.arange(0, 2e-6, 1e-12)
+    rf = 0.005 * np.cos(2 * np.pi * (post.LO_HZ + 1e6) * time)
+    out = 0.16 * np.cos(2 * np.pi * 1e6 * time + 0.3)
+    plot = {"time": time, "v(rfp)": rf, "v(rfn)": -rf, "v(outqp)": out / 2, "v(outqn)": -out / 2}
+    assert post.tone_gain_db(plot, "q", 1e6, (0.5e-6, 1.5e-6)) == pytest.approx(20 * np.log10(0.16 / 0.01), abs=1e-3)

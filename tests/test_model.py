@@ -1,0 +1,75 @@
+"""The compiled baseband model against its own equations: gain, Q sign, I/Q errors, poles, a2."""
+
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from koumix import measure, raw
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMETERS = {"gm": 15e-3, "eta": 0.95, "rf": 5e3, "f0": 2e6, "q": 0.7}
+
+
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
+    target = tmp_path_factory.mktemp("model") / "koumix.osdi"
+    done = subprocess.run(["openvaf", str(ROOT / "model" / "koumix.va"), "-o", str(target)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return target
+
+
+def run(osdi, folder, sources, analysis, extra=None):
+    values = " ".join(f"{name}={value:g}" for name, value in {**PARAMETERS, **(extra or {})}.items())
+    deck = folder / "model.sp"
+    deck.write_text("\n".join([
+        "* model test", ".control", f"pre_osdi {osdi}", ".endc",
+        f".model kmx koumix {values}", *sources, "nrx ei eq oi oq kmx",
+        ".control", analysis, "write out.raw", ".endc", ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0 and "rror" not in done.stdout + done.stderr, done.stdout + done.stderr
+    return raw.read(folder / "out.raw")[-1]
+
+
+def gain():
+    return math.sqrt(2) / math.pi * PARAMETERS["gm"] * PARAMETERS["rf"] * PARAMETERS["eta"]
+
+
+def test_dc_gain_is_the_gain_equation_and_q_is_the_negative_envelope_part(osdi, tmp_path):
+    plot = run(osdi, tmp_path, ["vi ei 0 dc 0.01", "vq eq 0 dc 0.02"], "op")
+    assert float(np.real(plot["v(oi)"][0])) == pytest.approx(0.01 * gain(), rel=1e-6)
+    assert float(np.real(plot["v(oq)"][0])) == pytest.approx(-0.02 * gain(), rel=1e-6)
+
+
+def test_poles_are_the_biquad_with_f0_and_q(osdi, tmp_path):
+    plot = run(osdi, tmp_path, ["vi ei 0 dc 0 ac 1", "vq eq 0 dc 0"], "ac lin 3 1meg 3meg")
+    frequency = np.real(plot["frequency"])
+    expected = measure.biquad_magnitude(frequency, gain(), PARAMETERS["f0"], PARAMETERS["q"])
+    assert np.abs(plot["v(oi)"]) == pytest.approx(expected, rel=1e-6)
+
+
+def test_q_gain_and_phase_errors(osdi, tmp_path):
+    plot = run(osdi, tmp_path, ["vi ei 0 dc 0", "vq eq 0 dc 0.01"], "op", {"gain_q": 1.0, "phase_q": 10.0})
+    assert float(np.real(plot["v(oq)"][0])) == pytest.approx(-0.01 * gain() * 10 ** (1 / 20) * math.cos(math.radians(10)), rel=1e-6)
+    plot = run(osdi, tmp_path, ["vi ei 0 dc 0.01", "vq eq 0 dc 0"], "op", {"gain_q": 1.0, "phase_q": 10.0})
+    assert float(np.real(plot["v(oq)"][0])) == pytest.approx(-0.01 * gain() * 10 ** (1 / 20) * math.sin(math.radians(10)), rel=1e-6)
+
+
+def test_second_order_term_is_a2_envelope_squared_over_two(osdi, tmp_path):
+    a = 0.03
+    plot = run(osdi, tmp_path, [f"vi ei 0 dc {a}", f"vq eq 0 dc {a}"], "op", {"a2i": 0.5, "a2q": 0.0})
+    second = 0.5 * (2 * a * a) / 2
+    assert float(np.real(plot["v(oi)"][0])) == pytest.approx(a * gain() + second, rel=1e-6)
+    assert float(np.real(plot["v(oq)"][0])) == pytest.approx(-a * gain(), rel=1e-6)
+
+
+def test_rf_above_the_lo_gives_q_leading_i_by_90_degrees_plus_the_phase_error(osdi, tmp_path):
+    # RF above the LO turns the envelope as exp(+j w t): ei = cos, eq = sin
+    sources = ["vi ei 0 dc 0 ac 1 0", "vq eq 0 dc 0 ac 1 -90"]
+    plot = run(osdi, tmp_path, sources, "ac lin 1 1meg 1meg")
+    assert measure.quadrature_phase_deg(plot["v(oi)"][0], plot["v(oq)"][0]) == pytest.approx(90, abs=1e-6)
+    plot = run(osdi, tmp_path, sources, "ac lin 1 1meg 1meg", {"phase_q": 10.0})
+    assert measure.quadrature_phase_deg(plot["v(oi)"][0], plot["v(oq)"][0]) == pytest.approx(100, abs=1e-6)

@@ -30,7 +30,7 @@ commit da1d056, before the fingers were merged, to the printed digits, but for t
 at ff (54.694 against 54.696 dB) and the IIP2 bench's floor.
 signoff calls the rows "met on the schematic" because four of the five cells are schematics. The
 two mismatch rows are taken through the model's equations in koumix/ from short transistor runs of
-every sample. The Verilog-A model is not built yet.
+every sample; they don't run the compiled model yet (Model).
 
 | Row | Limit | Worst | Corner | From |
 |---|---|---|---|---|
@@ -44,7 +44,7 @@ every sample. The Verilog-A model is not built yet.
 | Bias start-up after a supply ramp from zero | 10 us at most | 2.14 us | ss | extracted core |
 | Image rejection with mismatch, 20 samples at tt and 1.4 V | 90% of samples at 28 dB | 100% (31.6 dB lowest, 39.5 dB median) | tt | model equation |
 | Uncalibrated IIP2 with mismatch, 20 samples at tt and 1.4 V | 90% of samples at +35 dBm (+45 dBm stretch) | 95%, 19 of 20 at tt (+32.1 dBm lowest, +43.7 dBm median); stretch not met | tt | model equation |
-| Model agreement in conversion gain | 0.5 dB at most | not built | | |
+| Model agreement in conversion gain at 1 MHz | 0.5 dB at most | 0.15 dB (0.12 dB at tt, 0.09 dB at ff) | ss | model against extracted core |
 
 The IIP2 row is judged at the typical corner and met there, with the third of three recorded
 attempts (Design failures, IIP2 with mismatch). Since the fingers are merged, ngspice draws fewer
@@ -98,6 +98,38 @@ the quadrature by -0.20 to +0.33 degrees, and the biquads add -0.05 to +0.07 dB 
 degrees. On three mismatch seeds the equation reads within 0.8 dB of the whole-receiver transient
 of the same draws, on an earlier circuit (Design failures, Window model blind to a late switch-on).
 
+## Model
+
+model/koumix.va is the receiver's baseband equivalent in Verilog-A, compiled with OpenVAF into
+build/model/ by the Makefile. Its inputs are the I and Q parts of the RF envelope about the LO, as
+the differential EMF of the 100 ohm source, and its outputs the two differential baseband voltages,
+the Q output being the negative of the envelope's Q part (Koumix architecture, Conventions). Each
+channel turns the transconductor's current into a baseband current (sqrt 2 / pi) g_m eta e and the
+biquad's two integrators, written with ddt, turn that into a voltage with DC transimpedance R_F
+and poles f0, Q. The Q channel has its gain and phase errors, each channel a second-order term
+a2 |envelope|^2 / 2 at its output, and the input white and flicker noise sources.
+
+The model bench (bench/model.py) takes the parameters from block runs at the corner: g_m from the
+transconductor's AC run, eta from a 300 ns transient of the transconductor, divider and core with
+ideal virtual grounds at vcm (the baseband current at 10 MHz against the ideally commutated one),
+and R_F, f0 and Q from a fit to the biquad's transimpedance in an AC run with the core's shunt
+capacitance at its inputs. It runs the model's AC response and a 1.8 us transient of the whole
+receiver with one tone 1 MHz above the LO, and prints cg_error_db for the row model_agreement.
+Runs of the bench (`signoff sim signoff/koumix.toml model --corner C`, on the working tree that
+became the commit adding the model):
+
+| Corner | g_m per side (mS) | eta I, Q | R_F (ohm) | f0 (MHz) | Q | Model gain (dB) | Transistors I, Q (dB) | Error (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 15.58 | 0.949, 0.951 | 4981 | 2.021 | 0.698 | 30.11 | 30.22, 30.24 | 0.12 |
+| ss | 13.02 | 0.916, 0.917 | 5532 | 1.615 | 0.699 | 28.80 | 28.95, 28.95 | 0.15 |
+| ff | 18.27 | 0.952, 0.957 | 4376 | 2.601 | 0.697 | 30.56 | 30.66, 30.69 | 0.09 |
+
+The model reads 0.1 to 0.15 dB under the transistors at each corner. At tt the model's -3 dB
+corner, 1.995 MHz, lies within 1 kHz of the biquad's own in the same AC run, read from the raw
+files of the tt run. The Q channel's errors from the core run are 0.01 to 0.05 dB and -0.11 to
++0.04 degrees. The noise sources stand at zero, the mismatch benches don't run the model yet and
+`make model` doesn't run the blocker sweeps yet; all three stand in signoff/pending.
+
 ## Mixer core layout
 
 layout/koumix_core.tcl draws the core in Magic from the kit's device generators (`make core`,
@@ -129,8 +161,10 @@ both, and the pairing stands in signoff/pending.
 ## Commands
 
 `make typ` simulates the whole receiver at the typical corner and prints its figures.
-`make check` installs the Python packages it uses, runs the tests of the measurements, draws the
-core, runs `signoff run` on every configuration in signoff/ and prints signoff/pending. CI runs
+`make check` installs the Python packages it uses, runs the tests of the measurements and the
+model, draws and extracts the core, compiles the model, runs `signoff run` on every configuration
+in signoff/ and prints signoff/pending. `make model` compiles the model; its blocker sweeps are not
+built yet, so it ends with an error that says so. CI runs
 `.ci/run`, which calls `make check`. `make mc CORNER=ss` runs the two mismatch benches over 20
 samples at the named corner and records their table under doc/, and at tt it also compares the
 image-rejection equation with the whole-receiver transient on three seeds. `make crossed` records
@@ -157,6 +191,7 @@ overstates CPU time a little; the IIP2 bench prints the CPU time of its own tran
 | lo (each of three clock duty cycles) | 8 to 9 s | 8 to 14 s | 7 to 10 s |
 | mc_ir, a sample at tt and 1.4 V | 30 to 45 s | | |
 | mc_iip2, a sample at tt and 1.4 V (CPU of its transient) | 638 to 764 s | | |
+| model (block runs, the model's AC run, a 1.8 us whole-receiver transient) | 588 s | 763 s | 795 s |
 
 That CI took 51 minutes of wall time (`bash .ci/run`, 3036 s), of which the koumix configuration's
 rows took 2823 s and its faults 160 s. Koumix architecture (Verification) allows the IIP2 bench 8
@@ -164,7 +199,8 @@ CPU minutes a sample; it takes 11 to 13, and that stands in signoff/pending. Bef
 fingers were merged and the transient decks took the KLU solver, the clean-clone CI of commit
 3e1de12 took 117 minutes of wall time and 794 CPU minutes on the same machine, with IIP2 samples of
 1543 to 1969 CPU s (Design failures, CI past its time limit). The minutes of each bench in
-signoff/koumix.toml are time-outs.
+signoff/koumix.toml are time-outs. The model bench came after that CI; its times are those of the
+runs in Model, with nine or ten runs sharing the cores.
 
 ## Interface
 
