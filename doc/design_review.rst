@@ -101,8 +101,9 @@ Second review
        moves IIP2 by 6 dB.
      - blocks the IIP2 row
      - The model's term is a2 |envelope|^2 / 2.
-     - Not built yet: the model, and a test that one CW shift gives the same IIP2 in the model and
-       in the measurement.
+     - model/koumix.va writes the term as a2 |envelope|^2 / 2, and tests/test_model.py holds its
+       DC output for a constant envelope to a2 A^2 / 2. Not built yet: a test that one CW shift
+       gives the same IIP2 in the model and in the measurement.
    * - 3
      - The binding rows are held on the schematic only, so a drawn core that adds quadrature error
        still signs off.
@@ -162,7 +163,8 @@ Third review
      - costs the CI time aim
      - 8 CPU minutes a sample at most, the gain from the model's own block runs, tolerances only in
        the bench's own deck, minutes set on the bench.
-     - The CPU time of every bench in the README.
+     - The CPU time of every bench in the README. The IIP2 bench takes 638 to 764 CPU s a
+       sample, over the 8 minutes, and stands in signoff/pending.
    * - 11
      - A core fault planted in the schematic alone changes nothing once the extracted core is
        simulated, and a layout fault without a rebuild checks the old GDS.
