@@ -1,22 +1,25 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+JOBS ?= $(shell nproc)
 PDK_ROOT ?= /opt/pdk
 # magic's rc file reads the kit's path from the environment
 export PDK_ROOT
 
-.PHONY: typ check deps test signoff pending mc core extracted crossed model datasheet clean
+.PHONY: typ check deps test signoff pending mc mc-ir100 record core extracted crossed model datasheet clean
 
 typ:
 	signoff sim signoff/koumix.toml rx --corner tt
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: deps extracted build/model/koumix.osdi
+	mkdir -p build/signoff
+	$(PYTHON) -c 'from koumix import tables; print(tables.commit())' > build/signoff/koumix.commit
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
@@ -36,31 +39,49 @@ extracted: core
 	signoff extract signoff/core.toml koumix_core
 	$(PYTHON) -m koumix.reduce build/extracted/koumix_core.spice build/core/koumix_core.spice
 
-# a missed row still leaves its values, and the table records it
+# a missed row still leaves its values, and the table and record keep it
 crossed: deps extracted
+	mkdir -p build/signoff doc/records
+	$(PYTHON) -c 'from koumix import tables; print(tables.commit())' > build/signoff/koumix_crossed.commit
 	-signoff run -j 2 crossed/koumix_crossed.toml
 	$(PYTHON) -m koumix.tables crossed crossed/koumix_crossed.toml build/signoff/koumix_crossed/spec/values.csv doc/crossed_corners.rst
+	$(PYTHON) -m koumix.records build/signoff/koumix_crossed crossed/koumix_crossed.toml "make crossed" doc/records/crossed.json
 
-# a row that misses still leaves every sample's figures, and the table records them
-mc: deps extracted
-	mkdir -p build/signoff
+# a row that misses still leaves every sample's figures, and the table and records keep them
+mc: deps extracted build/model/koumix.osdi
+	mkdir -p build/signoff doc/records
 	$(PYTHON) -c 'from koumix import tables; print(tables.commit())' > build/signoff/mc_$(CORNER).commit
-	-signoff sim signoff/koumix.toml mc_ir mc_iip2 --corner $(CORNER) --samples 20 --out build/signoff/mc_$(CORNER)
+	-signoff sim -j $(JOBS) signoff/koumix.toml mc_ir mc_iip2 --corner $(CORNER) --samples 20 --out build/signoff/mc_$(CORNER)
 	$(PYTHON) -m koumix.tables mc build/signoff/mc_$(CORNER) $(CORNER) doc/mc_$(CORNER).rst
+	$(PYTHON) -m koumix.records build/signoff/mc_$(CORNER) signoff/koumix.toml "make mc CORNER=$(CORNER)" doc/records/mc_$(CORNER).json
+	$(MAKE) mc-ir100 CORNER=$(CORNER)
 	if [ "$(CORNER)" = tt ]; then $(PYTHON) bench/mc_ir_rx.py --seeds 1 2 3 --record doc/mc_ir_against_rx.txt; fi
+
+# image rejection is cheap, so it also runs with 100 samples, whose first 20 are the draws above
+mc-ir100: deps extracted build/model/koumix.osdi
+	mkdir -p build/signoff doc/records
+	$(PYTHON) -c 'from koumix import tables; print(tables.commit())' > build/signoff/mc_ir100_$(CORNER).commit
+	-signoff sim -j $(JOBS) signoff/koumix.toml mc_ir --corner $(CORNER) --samples 100 --out build/signoff/mc_ir100_$(CORNER)
+	$(PYTHON) -m koumix.records build/signoff/mc_ir100_$(CORNER) signoff/koumix.toml "make mc-ir100 CORNER=$(CORNER)" doc/records/mc_ir100_$(CORNER).json
+
+# the figures of the last make check, for the datasheet
+record:
+	$(PYTHON) -m koumix.records build/signoff/koumix signoff/koumix.toml "signoff run signoff/koumix.toml in make check" doc/records/signoff_koumix.json
 
 # the baseband model, compiled from source; the model bench loads it
 build/model/koumix.osdi: model/koumix.va
 	mkdir -p build/model
 	openvaf model/koumix.va -o $@
 
-model: build/model/koumix.osdi
-	@echo "make model: the blocker sweeps are not built yet; they stand in signoff/pending" >&2
-	@exit 1
+# the blocker sweeps take the median and the worst sample of the recorded mismatch run at tt, and
+# record their failures too; a record that can't be read stops the run and writes nothing
+model: deps build/model/koumix.osdi
+	$(PYTHON) bench/model_sweeps.py --record doc/records/mc_tt.json --folder build/model/sweeps \
+		--json doc/records/model_sweeps.json --rst doc/model_sweeps.rst
 
-datasheet:
-	@echo "make $@: not built yet; it stands in signoff/pending" >&2
-	@exit 1
+# MECHANISMS=1 adds the IIP2 mechanism table, whose record must then exist
+datasheet: deps
+	$(PYTHON) -m koumix.datasheet doc/records doc $(if $(MECHANISMS),--mechanisms)
 
 clean:
 	rm -rf build

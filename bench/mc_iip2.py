@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from koumix import iip2, measure, raw, spice  # noqa: E402
+from koumix import blocks, iip2, measure, model, raw, spice  # noqa: E402
 
 CELLS = ["koumix_biquad", "koumix"]
 
@@ -22,6 +22,10 @@ SCHEDULE = iip2.SCHEDULE
 # more CPU. klu reads the same window means as the default sparse solver within 0.3 uV for a
 # third less CPU
 OPTIONS = ".option reltol=1e-3 trtol=1 klu"
+
+# the model's parameters are the corner's, so its block runs turn mismatch off; the sample's own a2
+# comes from its blocker run, and its own transconductor gain is printed beside the corner's
+MISMATCH_OFF = ".param MC_MM_SWITCH=0"
 
 SAVED = ["v(outip)", "v(outin)", "v(outqp)", "v(outqn)", "v(xrx.rfip)", "v(xrx.rfin)"]
 
@@ -43,10 +47,12 @@ def bar(name):
     return value
 
 
-def block_gain(folder, name, lines=()):
-    text = spice.run(deck(name, "mc_iip2_gain.sp", folder, lines), folder)
-    values = spice.printed(text, ["rf_ohm", "gm_ms", "gm_emf_ms"])
-    return values, iip2.conversion_gain(values["gm_emf_ms"] * 1e-3, values["rf_ohm"])
+def model_parameters(folder):
+    """The corner's model parameters from the block runs with mismatch off, as the model bench takes them."""
+    transconductor = blocks.gain(folder, "gain", [MISMATCH_OFF])
+    share = blocks.eta(folder, transconductor["gm_emf_s"], [MISMATCH_OFF])
+    fit = blocks.biquad(folder, [MISMATCH_OFF])
+    return transconductor, blocks.parameters(transconductor, share, fit)
 
 
 def blocker_run(folder):
@@ -87,27 +93,50 @@ def main():
     try:
         bar_dbm = bar("SIGNOFF_IIP2_BAR_DBM")
         stretch_dbm = bar("SIGNOFF_IIP2_STRETCH_DBM")
-        # the model's gain is the corner's, so the gain run turns mismatch off; the sample's own is printed beside it
-        gain_values, gain = block_gain(folder, "gain", [".param MC_MM_SWITCH=0"])
-        _, sample_gain = block_gain(folder, "gain_sample")
+        transconductor, parameters = model_parameters(folder)
+        sample_gain = blocks.gain(folder, "gain_sample")
         gain_cpu = cpu_seconds()
         plot = blocker_run(folder)
         blocker_cpu = cpu_seconds() - gain_cpu
-        readings = iip2.read_run(plot, SCHEDULE, gain, iip2.FLOOR_DBM)
         swing = port_swing(plot)
+
+        shifts = {channel: iip2.shifts(plot["time"], plot[f"v(out{channel}p)"] - plot[f"v(out{channel}n)"], SCHEDULE)
+                  for channel in ("i", "q")}
+        second = iip2.coefficients(shifts)
+        parameters.update(a2i=second["i"], a2q=second["q"])
+        gains = model.dc_gain(folder, parameters)
+        modelled = model.blocker_shifts(folder, parameters)
+        transistors, readings = {}, {}
+        for channel in ("i", "q"):
+            transistors[channel] = iip2.read_channel(*shifts[channel], gains[channel], iip2.FLOOR_DBM)
+            through = iip2.read_channel(*modelled[channel], gains[channel], iip2.FLOOR_DBM)
+            readings[channel] = iip2.through_model(transistors[channel], through)
     except (RuntimeError, raw.RawError, measure.MeasureError) as error:
         print(f"Error: mc_iip2 bench: {error}")
         return 1
 
-    print(f"rf_ohm = {gain_values['rf_ohm']:.2f}")
-    print(f"gm_ms = {gain_values['gm_ms']:.4f}")
-    print(f"gm_emf_ms = {gain_values['gm_emf_ms']:.4f}")
-    print(f"gain_db = {20 * math.log10(gain):.4f}")
-    print(f"gain_sample_db = {20 * math.log10(sample_gain):.4f}")
+    print(f"rf_ohm = {transconductor['rf_ohm']:.2f}")
+    print(f"gm_ms = {transconductor['gm_s'] * 1e3:.4f}")
+    print(f"gm_emf_ms = {transconductor['gm_emf_s'] * 1e3:.4f}")
+    print(f"gm_emf_sample_ms = {sample_gain['gm_emf_s'] * 1e3:.4f}")
+    print(f"model_gm_ms = {parameters['gm'] * 1e3:.4f}")
+    print(f"model_eta = {parameters['eta']:.4f}")
+    print(f"model_rf_ohm = {parameters['rf']:.2f}")
+    print(f"model_f0_mhz = {parameters['f0'] / 1e6:.4f}")
+    print(f"model_q = {parameters['q']:.4f}")
+    print(f"model_q_gain_error_db = {parameters['gain_q']:.4f}")
+    print(f"model_q_phase_error_deg = {parameters['phase_q']:.4f}")
+    print(f"model_gain_i_db = {20 * math.log10(gains['i']):.4f}")
+    print(f"model_gain_q_db = {20 * math.log10(gains['q']):.4f}")
+    print(f"gain_db = {20 * math.log10(gains['i']):.4f}")
     for channel, reading in readings.items():
         print(f"shift_{channel}_m35_uv = {reading.shifts[0] * 1e6:.3f}")
         print(f"shift_{channel}_m29_uv = {reading.shifts[1] * 1e6:.3f}")
         print(f"slope_{channel}_db = {reading.slope_db:.3f}")
+        print(f"a2_{channel} = {second[channel]:.6e}")
+        print(f"model_shift_{channel}_m35_uv = {modelled[channel][0] * 1e6:.3f}")
+        print(f"model_shift_{channel}_m29_uv = {modelled[channel][1] * 1e6:.3f}")
+        print(f"iip2_{channel}_transistor_dbm = {transistors[channel].raw_dbm:.3f}")
         print(f"iip2_{channel}_raw_dbm = {reading.raw_dbm:.3f}")
         print(f"iip2_{channel}_dbm = {reading.dbm:.3f}")
         if reading.bounded:

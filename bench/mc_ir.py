@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from koumix import image, measure, raw, spice  # noqa: E402
+from koumix import image, measure, model, raw, spice  # noqa: E402
 
 CLOCK_S = 1.25e-9
 LO_S = 2 * CLOCK_S
@@ -125,7 +125,12 @@ def main():
         spice.run(deck(folder, stop=STOP_S, step=STEP_S), folder)
         sample = image.read_sample(folder, LO_S, SETTLE_S, STOP_S, BASEBAND_HZ)
         found = image.sample_figures(sample, LO_S)
-        verdict = image.meets(found["ir_db"], bar)
+
+        # the sample's Q errors through the compiled model, with its other parameters at their defaults:
+        # image rejection is a ratio of the two channels, so the gain and poles that they share drop out
+        errors = {"gain_q": found["q_gain_error_db"], "phase_q": found["q_phase_error_deg"]}
+        ir_model_db = model.image_rejection_db(folder, errors, BASEBAND_HZ)
+        verdict = image.meets(ir_model_db, bar)
     except (RuntimeError, raw.RawError, measure.MeasureError) as error:
         print(f"Error: mc_ir bench: {error}")
         return 1
@@ -134,8 +139,10 @@ def main():
     print(f"switch_ron_ohm = {sample['ron']:.3f}")
     print(f"port_r_ohm = {sample['resistance']:.1f}")
     print(f"port_c_ff = {sample['capacitance'] * 1e15:.2f}")
+    found["ir_equation_db"] = found.pop("ir_db")
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
+    print(f"ir_db = {ir_model_db:.4f}")
     print(f"ir_ok = {verdict}")
     return 0
 

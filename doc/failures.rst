@@ -368,3 +368,25 @@ With both, the clean-clone CI of commit eb59886 took 51 minutes of wall time, an
 transient 638 to 764 CPU s a sample: still over the 8 minutes, which stands in signoff/pending.
 Its new draw met the IIP2 row with 19 of 20 samples (+32.1 dBm lowest, +43.7 dBm median) and the
 image-rejection row with 20 of 20 (31.6 dB lowest, 39.5 dB median); the floor read +68.8 dBm.
+
+Layout fault stopped before LVS
+-------------------------------
+
+The first clean-clone CI with the merged netlist (commit 2471d6c) failed the planted layout fault,
+a shunt capacitor drawn without its top-plate contact. Its build was `make core`, which then also
+ran `signoff extract` and the merge of parallel fingers. `signoff extract` refuses a layout that
+does not match its schematic, so the build stopped with an error before LVS could judge the drawn
+core, and a crash is no catch. `make core` now only draws the core, and `make extracted` adds the
+extraction and the merge. The layout fault builds with `make core` and fails LVS as it must; the
+gating-driver fault, which the receiver's benches must see, builds with `make extracted`
+(commit eb59886).
+
+Sign of the model's Q phase error
+---------------------------------
+
+The first draft of the baseband model added the Q channel's phase error with the sign of the
+envelope's Q part. Because the Q output is the negative of the envelope's Q part for RF above the
+LO, that draft turned a Q that leads by more than 90 degrees into one that leads by less. The sign
+was found by working the phasors of RF above the LO through the model before its first run. The
+model now applies the error to the Q output, and a test of the compiled model holds it: with a
+phase error of +10 degrees, Q leads I by 100 degrees.

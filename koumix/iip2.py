@@ -29,11 +29,14 @@ class Schedule:
     window: float
     ramp: float
     settle: float
+    beat: float = BEAT_HZ
 
     def __post_init__(self):
+        if not self.beat > 0:
+            raise measure.MeasureError("the beat frequency must be positive")
         # the second step must start at the beat phase of the first, so that their rings cancel in a2
         for name, span in (("window", self.window), ("step spacing", self.ramp + self.settle + self.window)):
-            periods = span * BEAT_HZ
+            periods = span * self.beat
             if periods < 0.999 or abs(periods - round(periods)) > 1e-6:
                 raise measure.MeasureError(f"{name} of {span:g} s is not a whole number of beat periods")
 
@@ -123,7 +126,7 @@ def window_mean(time, value, start, stop, period=1 / BEAT_HZ):
 
 def shifts(time, value, schedule):
     """DC shift at the two blocker levels against the reference window."""
-    reference, first, second = (window_mean(time, value, *window) for window in schedule.windows)
+    reference, first, second = (window_mean(time, value, *window, 1 / schedule.beat) for window in schedule.windows)
     return first - reference, second - reference
 
 
@@ -160,6 +163,22 @@ def read_channel(shift1, shift2, gain, floor_dbm, levels_dbm=LEVELS_DBM):
     same_sign = shift1 * shift2 > 0
     slope_ok = same_sign and abs(slope - SLOPE_DB) <= SLOPE_TOLERANCE_DB
     return Reading((shift1, shift2), raw_dbm, raw_dbm, False, slope, slope_ok)
+
+
+def coefficients(shifts_by_channel, levels_dbm=LEVELS_DBM):
+    """a2 of each channel from its shifts at the two levels."""
+    amplitude1, amplitude2 = (emf_amplitude(level) for level in levels_dbm)
+    return {channel: second_order(*pair, amplitude1, amplitude2) for channel, pair in shifts_by_channel.items()}
+
+
+def through_model(reading, model_reading):
+    """The figure that the model gives for a channel, under the transistors' floor and slope rules.
+
+    The model's shifts follow the square law by construction, so whether a channel is bounded by
+    the floor or fails its slope check is decided on the transistors' own shifts.
+    """
+    dbm = reading.dbm if reading.bounded else model_reading.raw_dbm
+    return Reading(reading.shifts, model_reading.raw_dbm, dbm, reading.bounded, reading.slope_db, reading.slope_ok)
 
 
 def worse(readings):

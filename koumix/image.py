@@ -194,8 +194,11 @@ def sample_figures(sample, period):
     in_phase, quadrature = port_phasors(shares)
     lo_ratio = quadrature / in_phase
     ratio = sample["ratio"]
+    whole = port_phasors(shares, ratio)
     result = {
-        "ir_db": measure.image_rejection_db(*port_phasors(shares, ratio)),
+        "ir_db": measure.image_rejection_db(*whole),
+        "q_gain_error_db": 20 * math.log10(abs(whole[1] / whole[0])),
+        "q_phase_error_deg": math.degrees(np.angle(whole[1] / whole[0])) - 90,
         "lo_gain_error_db": 20 * math.log10(abs(lo_ratio)),
         "lo_phase_error_deg": math.degrees(np.angle(lo_ratio)) - 90,
         "bq_gain_error_db": 20 * math.log10(abs(ratio)),

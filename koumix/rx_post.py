@@ -36,6 +36,8 @@ def figures(plot):
     found = {}
     for channel, tones in channels.items():
         found[f"cg_db_{channel}"] = measure.gain_db(tones[SPOT_HZ], reference[SPOT_HZ])
+        for tone in TONES_HZ:
+            found[f"tone_gain_{channel}_db_{tone / 1e3:.0f}k"] = measure.gain_db(tones[tone], reference[tone])
         magnitude = [abs(tones[tone]) / abs(reference[tone]) for tone in TONES_HZ]
         _, corner, quality = measure.biquad_fit(TONES_HZ, magnitude)
         found[f"f3db_mhz_{channel}"] = measure.corner_frequency(corner, quality) / 1e6
@@ -63,8 +65,13 @@ def report(found):
         lines.append(f"cg_db = {found[f'cg_db_{channel}']:.4f}")
         lines.append(f"f3db_mhz = {found[f'f3db_mhz_{channel}']:.4f}")
     for name, value in found.items():
-        if not name.startswith(("cg_db_", "f3db_mhz_")):
+        if not name.startswith(("cg_db_", "f3db_mhz_", "tone_gain_")):
             lines.append(f"{name} = {value:.4f}")
+    # one line a tone, in the order of tone_mhz
+    for tone in TONES_HZ:
+        lines.append(f"tone_mhz = {tone / 1e6:.4f}")
+    for channel in ("i", "q"):
+        lines += [f"tone_gain_{channel}_db = {found[f'tone_gain_{channel}_db_{tone / 1e3:.0f}k']:.4f}" for tone in TONES_HZ]
     for channel in ("i", "q"):
         lines.append(f"cg_db_{channel} = {found[f'cg_db_{channel}']:.4f}")
         lines.append(f"f3db_mhz_{channel} = {found[f'f3db_mhz_{channel}']:.4f}")

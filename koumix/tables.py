@@ -164,7 +164,7 @@ def mismatch(folder, corner):
         "=" * len(title),
         "",
         f"`make mc CORNER={corner}` on commit {run_commit(folder)}: {len(samples)} samples at 1.4 V through the",
-        "mismatch benches mc_ir and mc_iip2, each figure through the model's equations. A channel",
+        "mismatch benches mc_ir and mc_iip2, each figure through the compiled model. A channel",
         f"that reads within {iip2.FLOOR_MARGIN_DB:g} dB of the bench's {iip2.FLOOR_DBM:+g} dBm floor is given as the lower bound "
         f"{iip2.FLOOR_DBM - iip2.FLOOR_MARGIN_DB:+g} dBm; the",
         "last column is the worse channel as read, without that bound.",
