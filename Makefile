@@ -76,7 +76,7 @@ build/model/koumix.osdi: model/koumix.va
 # the blocker sweeps take the median and the worst sample of the recorded mismatch run at tt, and
 # record their failures too; a record that can't be read stops the run and writes nothing
 model: deps build/model/koumix.osdi
-	$(PYTHON) bench/model_sweeps.py --record doc/records/mc_tt.json --folder build/model/sweeps \
+	$(PYTHON) bench/model_sweeps.py --record doc/records/signoff_koumix.json --folder build/model/sweeps \
 		--json doc/records/model_sweeps.json --rst doc/model_sweeps.rst
 
 # MECHANISMS=1 adds the IIP2 mechanism table, whose record must then exist

@@ -1,4 +1,4 @@
-* lo0 with the clock held high
+* lo0, whichever level the clock is held at
 * the latch nodes are held by sources, because gmin stepping drops a nodeset and leaves the
 * latches metastable; the sources carry well under 1 nA once the state is reached
 vholdmq xrx.xdiv.mq 0 {vdd}

@@ -24,6 +24,8 @@ CONFIG = ROOT / "signoff" / "koumix.toml"
 CROSSED = ROOT / "crossed" / "koumix_crossed.toml"
 LAYOUT = ROOT / "doc" / "koumix_core_layout.png"
 CORNERS = ("tt", "ss", "ff")
+# the 20 mismatch samples at tt are CI's own, from the whole signoff run; make mc records the others
+MISMATCH = {"tt": "signoff_koumix.json", "ss": "mc_ss.json", "ff": "mc_ff.json"}
 SPOT_HZ = 1e6
 TOLERANCE = 0.02
 
@@ -188,7 +190,8 @@ def load_all(folder, ask_mechanisms):
     found = {"signoff": records.load(folder / "signoff_koumix.json"),
              "crossed": records.load(folder / "crossed.json")}
     for corner in CORNERS:
-        found[f"mc_{corner}"] = records.load(folder / f"mc_{corner}.json")
+        name = MISMATCH[corner]
+        found[f"mc_{corner}"] = found["signoff"] if name == "signoff_koumix.json" else records.load(folder / name)
         found[f"mc_ir100_{corner}"] = records.load(folder / f"mc_ir100_{corner}.json")
     found["sweeps"], found["sweep_points"] = sweeps(folder / "model_sweeps.json")
     if ask_mechanisms:
@@ -890,7 +893,7 @@ def layout_section(output):
 
 def record_lines(records_folder, loaded):
     names = [("signoff_koumix.json", loaded["signoff"])]
-    names += [(f"mc_{corner}.json", loaded[f"mc_{corner}"]) for corner in CORNERS]
+    names += [(MISMATCH[corner], loaded[f"mc_{corner}"]) for corner in CORNERS if MISMATCH[corner] != "signoff_koumix.json"]
     names += [(f"mc_ir100_{corner}.json", loaded[f"mc_ir100_{corner}"]) for corner in CORNERS]
     names += [("crossed.json", loaded["crossed"]), ("model_sweeps.json", loaded["sweeps"])]
     if "mechanisms" in loaded:

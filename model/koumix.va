@@ -1,15 +1,4 @@
-// Koumix baseband-equivalent model.
-//
-// Inputs: the I and Q parts of the RF envelope about the LO, as the differential EMF of the
-// 100 ohm source (V(ei), V(eq)). Outputs: the I and Q differential baseband voltages (V(outi),
-// V(outq)). RF above the LO turns the envelope the other way from the receiver's I + jQ, so the
-// Q output is the negative of the envelope's Q part (Koumix architecture, Conventions).
-//
-// Each channel: the 25% mixer turns the transconductor's current g_m e into a baseband current
-// (sqrt 2 / pi) g_m eta e; the current-input Tow-Thomas biquad turns it into a voltage with
-// DC transimpedance R_F and poles f0, q, written as its two integrators. A CW blocker of envelope
-// amplitude A adds the DC term a2 A^2 / 2 at the output (two-tone IIP2 convention). White and
-// flicker noise sit at the input, as EMF.
+// Koumix baseband-equivalent model
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -33,16 +22,20 @@ module koumix(ei, eq, outi, outq);
     real g, w0, env2, phi, ui, uq;
 
     analog begin
+        // the 25% mixer passes sqrt 2 / pi of the current into each channel
         g = sqrt(2) / `M_PI * gm * rf * eta;
         w0 = 2 * `M_PI * f0;
         phi = phase_q * `M_PI / 180;
 
-        // input noise, added to each envelope part
-        V(ni, ei) <+ white_noise(en * en, "input") + flicker_noise(en * en * fc, 1, "flicker");
-        V(nq, eq) <+ white_noise(en * en, "input") + flicker_noise(en * en * fc, 1, "flicker");
+        // input noise as EMF, independent in I and Q, each part under its own names
+        V(ni, ei) <+ white_noise(en * en, "input_i") + flicker_noise(en * en * fc, 1, "flicker_i");
+        V(nq, eq) <+ white_noise(en * en, "input_q") + flicker_noise(en * en * fc, 1, "flicker_q");
 
+        // a cw blocker of envelope amplitude A adds a2 A^2 / 2, the two-tone IIP2 convention
         env2 = V(ni) * V(ni) + V(nq) * V(nq);
         ui = g * V(ni) + a2i * env2 / 2;
+
+        // rf above the lo turns the envelope the other way from the receiver's i + jq, so q is negated
         uq = -g * pow(10, gain_q / 20) * (V(nq) * cos(phi) + V(ni) * sin(phi)) + a2q * env2 / 2;
 
         // Tow-Thomas: lossy integrator, then integrator, unity DC gain from u to x2

@@ -131,7 +131,8 @@ def main():
     for corner in CORNERS:
         samples = [ir_sample(generator, corner, sample) for sample in range(1, 21)]
         samples += [iip2_sample(generator, corner, sample) for sample in range(1, 21)]
-        write(f"mc_{corner}.json", record(f"make mc CORNER={corner} (synthetic)", samples))
+        if corner != "tt":
+            write(f"mc_{corner}.json", record(f"make mc CORNER={corner} (synthetic)", samples))
         samples = [ir_sample(generator, corner, sample) for sample in range(1, 101)]
         write(f"mc_ir100_{corner}.json", record(f"make mc CORNER={corner}, mc_ir with 100 samples (synthetic)", samples))
 
@@ -146,7 +147,7 @@ def main():
     levels = (-41.0, -35.0, -29.0)
     write("model_sweeps.json", {
         "made_by": "make model (synthetic)", "generator": MADE_BY, "commit": COMMIT,
-        "source": {"record": "mc_tt.json", "bench": "mc_iip2", "corner": "tt", "a2_offset_mhz": 20.0,
+        "source": {"record": "signoff_koumix.json", "bench": "mc_iip2", "corner": "tt", "a2_offset_mhz": 20.0,
                    "a2_levels_dbm": [-35.0, -29.0]},
         "mechanism": "The model's a2 is a square law at each biquad's input, read on transistors 20 MHz off.",
         "samples": [3, 19],
