@@ -51,20 +51,26 @@ def printed(path):
 
 
 def run_entry(bench, folder, corners):
-    """The record of one run folder: bench/<corner>[_<parameter>_<value>...][_sample_<n>]."""
-    log = folder / "command.log"
-    if not log.is_file():
-        log = folder / "run.log"
-    if not log.is_file():
+    """The record of one run folder: bench/<corner>[_<parameter>_<value>...][_sample_<n>].
+
+    A command bench prints into command.log, a deck into run.log and its post script into post.log.
+    """
+    logs = [folder / "command.log"] if (folder / "command.log").is_file() else [folder / "run.log", folder / "post.log"]
+    if not logs[0].is_file():
         raise RecordError(f"{folder}: no command.log or run.log, so the run did not finish")
     corner = max((name for name in corners if folder.name == name or folder.name.startswith(name + "_")),
                  key=len, default=None)
     if corner is None:
         raise RecordError(f"{folder}: its name starts with no corner of the configuration")
     sample = SAMPLE.search(folder.name)
-    figures = printed(log)
+    figures = {}
+    for log in (path for path in logs if path.is_file()):
+        for name, value in printed(log).items():
+            if name in figures:
+                raise RecordError(f"{log}: {name} is printed by the deck and by its post script")
+            figures[name] = value
     if not figures:
-        raise RecordError(f"{log}: no figures printed")
+        raise RecordError(f"{folder}: no figures printed")
     return {"bench": bench, "corner": corner, "sample": int(sample.group(1)) if sample else None,
             "folder": folder.name, "figures": figures}
 

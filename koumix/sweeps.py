@@ -44,7 +44,7 @@ RECORD_PARAMETERS = (
     ("a2_i", "a2i", 1.0),
     ("a2_q", "a2q", 1.0),
 )
-RECORD_FIGURES = ("model_gain_i_db", "model_gain_q_db", "iip2_i_dbm", "iip2_q_dbm", "iip2_dbm")
+RECORD_FIGURES = ("model_gain_i_db", "model_gain_q_db", "iip2_i_dbm", "iip2_q_dbm", "iip2_dbm", "iip2_raw_dbm")
 
 GENERATOR = "python3 bench/model_sweeps.py"
 SUPPLY_V = 1.4
@@ -102,13 +102,14 @@ def read_record(path):
 
 
 def choose(samples):
-    """role -> sample number: the median of the worse channel's IIP2 and the worst.
+    """role -> sample number: the median of the worse channel's IIP2 as read and the worst.
 
-    For an even count the median is the lower middle sample.
+    The figure as read, not the reported one, because the bench reports a channel near its floor
+    as the same lower bound. For an even count the median is the lower middle sample.
     """
     if not samples:
         raise measure.MeasureError("no samples to choose from")
-    order = sorted(samples, key=lambda number: (samples[number]["iip2_dbm"], number))
+    order = sorted(samples, key=lambda number: (samples[number]["iip2_raw_dbm"], number))
     return {"median": order[(len(order) - 1) // 2], "worst": order[0]}
 
 
@@ -382,6 +383,7 @@ def groups(record):
 
 SAMPLE_ROWS = (
     ("IIP2 of the worse channel, mismatch record (dBm)", "iip2_dbm", 2),
+    ("IIP2 of the worse channel as read, mismatch record (dBm)", "iip2_raw_dbm", 2),
     ("IIP2 I, mismatch record (dBm)", "iip2_i_dbm", 2),
     ("IIP2 Q, mismatch record (dBm)", "iip2_q_dbm", 2),
     ("Model DC gain I, this run (dB)", "gain_i_db", 4),
@@ -436,7 +438,8 @@ def page(record):
         f"`{record['made_by']}` on commit {record['commit']} ran the compiled baseband model at the typical corner "
         f"with the parameters of two samples of the mismatch record ({source['bench']} at {source['corner']} and "
         f"{source['supply_v']:g} V, {source['sample_count']} samples, commit {source['commit']}): the {names}. "
-        "The median and the worst are taken on the IIP2 of each sample's worse channel, and for an even count the "
+        "The median and the worst are taken on the IIP2 of each sample's worse channel as read, before the bench's "
+        "lower bound near its floor, and for an even count the "
         f"median is the lower middle sample. Its ngspice runs took {record['cpu_s']:.0f} CPU seconds.",
         "",
         record["mechanism"],

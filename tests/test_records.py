@@ -84,3 +84,14 @@ def test_figures_must_match_exactly_one_run(tmp_path, config):
     assert records.figures(data, "lo", "tt", folder="tt_duty_0.495") == {"lo_gap_ps": 45.0}
     with pytest.raises(records.RecordError, match="no samples"):
         records.samples(data, "lo", "tt")
+
+
+def test_a_deck_and_its_post_script_both_count(tmp_path, config):
+    folder = tmp_path / "out"
+    run(folder, "rx", "tt", "Circuit: rx\n", "run.log")
+    (folder / "spec" / "rx" / "tt" / "post.log").write_text("cg_db = 30.2\ncg_db = 30.3\n")
+    data = records.record(folder, config, "x", commit="abc")
+    assert records.figures(data, "rx", "tt") == {"cg_db": [30.2, 30.3]}
+    (folder / "spec" / "rx" / "tt" / "run.log").write_text("cg_db = 1\n")
+    with pytest.raises(records.RecordError, match="post script"):
+        records.collect(folder, config)

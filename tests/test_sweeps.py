@@ -38,7 +38,7 @@ def point(level_dbm, a2_i, a2_q, tone_gain=GAIN):
 # choosing the samples
 
 def entries(values):
-    return {number: {"sample": number, "iip2_dbm": value} for number, value in values.items()}
+    return {number: {"sample": number, "iip2_raw_dbm": value} for number, value in values.items()}
 
 
 def test_median_and_worst_pick_right_in_both_orders():
