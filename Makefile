@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 # magic's rc file reads the kit's path from the environment
 export PDK_ROOT
 
-.PHONY: typ check deps test signoff pending mc mc-ir100 record core extracted crossed model datasheet clean
+.PHONY: typ check deps test signoff pending mc mc-ir100 record core extracted crossed model mechanisms datasheet clean
 
 typ:
 	signoff sim signoff/koumix.toml rx --corner tt
@@ -79,9 +79,16 @@ model: deps build/model/koumix.osdi
 	$(PYTHON) bench/model_sweeps.py --record doc/records/signoff_koumix.json --folder build/model/sweeps \
 		--json doc/records/model_sweeps.json --rst doc/model_sweeps.rst
 
-# MECHANISMS=1 adds the IIP2 mechanism table, whose record must then exist
+# single mismatches planted one at a time in the nominal receiver at tt and 1.4 V, for the IIP2
+# budget by mechanism: ten blocker transients, about two and a quarter hours of CPU on two cores.
+# A channel that is not odd in the step still leaves its figures in the record, under failures
+mechanisms: deps extracted build/model/koumix.osdi
+	mkdir -p build/signoff doc/records
+	MECHANISMS_RECORD=$(CURDIR)/doc/records/iip2_mechanisms.json MECHANISMS_MADE_BY="make mechanisms" \
+		signoff sim budget/koumix_budget.toml iip2_mechanisms --corner tt --out build/signoff/mechanisms
+
 datasheet: deps
-	$(PYTHON) -m koumix.datasheet doc/records doc $(if $(MECHANISMS),--mechanisms)
+	$(PYTHON) -m koumix.datasheet doc/records doc
 
 clean:
 	rm -rf build

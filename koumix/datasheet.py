@@ -173,19 +173,26 @@ def mechanisms(path):
     """The record of single mechanisms planted in the nominal circuit, checked for its keys."""
     data = read_json(path)
     name = Path(path).name
-    require(data, ("made_by", "commit", "corner", "vdd", "offset_mhz", "mechanisms"), name)
+    require(data, ("made_by", "commit", "corner", "vdd", "offset_mhz", "mechanisms", "nominal", "null", "passed",
+                   "failures"), name)
     if not isinstance(data["mechanisms"], list) or not data["mechanisms"]:
         raise DatasheetError(f"{name}: mechanisms is not a list of runs")
     for item in data["mechanisms"]:
         require(item, MECHANISM_KEYS, f"{name} mechanism")
         for key in MECHANISM_KEYS[2:]:
             number(item, key, f"{name} mechanism {item['mechanism']}")
+        for channel in ("i", "q"):
+            require(item, (f"details_{channel}",), f"{name} mechanism {item['mechanism']}")
+            require(item[f"details_{channel}"], ("resolved",), f"{name} mechanism {item['mechanism']}, {channel.upper()}")
+    for run in ("nominal", "null"):
+        for key in ("a2_i", "a2_q", "iip2_i_dbm", "iip2_q_dbm"):
+            number(data[run], key, f"{name} {run} run")
     number(data, "vdd", name)
     number(data, "offset_mhz", name)
     return data
 
 
-def load_all(folder, ask_mechanisms):
+def load_all(folder):
     folder = Path(folder)
     found = {"signoff": records.load(folder / "signoff_koumix.json"),
              "crossed": records.load(folder / "crossed.json")}
@@ -194,8 +201,7 @@ def load_all(folder, ask_mechanisms):
         found[f"mc_{corner}"] = found["signoff"] if name == "signoff_koumix.json" else records.load(folder / name)
         found[f"mc_ir100_{corner}"] = records.load(folder / f"mc_ir100_{corner}.json")
     found["sweeps"], found["sweep_points"] = sweeps(folder / "model_sweeps.json")
-    if ask_mechanisms:
-        found["mechanisms"] = mechanisms(folder / "iip2_mechanisms.json")
+    found["mechanisms"] = mechanisms(folder / "iip2_mechanisms.json")
     return found
 
 
@@ -846,20 +852,35 @@ def iip2_budget_section(mc, sweep_data, sweep_points, mechanism_data):
         lines += [f"* {failure}" for failure in sweep_data["failures"] or ["(the record names no failure)"]]
         lines += [""]
     lines += heading("IIP2 by mechanism", "~")
-    if mechanism_data is None:
-        return lines + paragraph(
-            "The breakdown of a2 by mechanism, from single mismatches planted one at a time in the nominal",
-            "circuit (record iip2_mechanisms.json), is not made yet, so this datasheet gives none. It is",
-            "added when make datasheet runs with MECHANISMS=1.")
-    rows = [[item["mechanism"], item["planted"], f"{item['a2_i']:.3g}", f"{item['a2_q']:.3g}",
-             f"{item['iip2_i_dbm']:+.1f}", f"{item['iip2_q_dbm']:+.1f}"] for item in mechanism_data["mechanisms"]]
-    return lines + [
+
+    def reading(item, channel):
+        if not item[f"details_{channel}"]["resolved"]:
+            return "not read", "not read"
+        return f"{item[f'a2_{channel}']:.3g}", f"{item[f'iip2_{channel}_dbm']:+.1f}"
+
+    rows = []
+    for item in mechanism_data["mechanisms"]:
+        (a2_i, dbm_i), (a2_q, dbm_q) = reading(item, "i"), reading(item, "q")
+        rows.append([item["mechanism"], item["planted"], a2_i, a2_q, dbm_i, dbm_q])
+    nominal, null = mechanism_data["nominal"], mechanism_data["null"]
+    lines += [
         *paragraph(
-            f"Single mismatches planted one at a time in the nominal circuit, at {mechanism_data['corner']} and",
-            f"{mechanism_data['vdd']:g} V with the blocker {mechanism_data['offset_mhz']:g} MHz above the LO,",
-            f"from {run_name(mechanism_data)}:"),
+            f"Single mismatches were planted one at a time in the nominal circuit, at {mechanism_data['corner']} and",
+            f"{mechanism_data['vdd']:g} V with the blocker {mechanism_data['offset_mhz']:g} MHz above the LO, each at a",
+            "step of either sign, and a2 is the odd part of the two readings scaled to one sigma of the kit's mismatch",
+            f"of the device, from {run_name(mechanism_data)}. The same circuit without a planted mismatch read",
+            f"{nominal['iip2_i_dbm']:+.1f} dBm (I) and {nominal['iip2_q_dbm']:+.1f} dBm (Q), and with a 10 uV offset",
+            f"on op-amp 1 of I, far too small to matter, {null['iip2_i_dbm']:+.1f} and {null['iip2_q_dbm']:+.1f} dBm.",
+            "So a single reading of the blocker bench resolves only about +50 dBm, and every figure below lies under",
+            "that noise: each is the difference of large planted steps, and a channel whose odd part does not stand",
+            "three times clear of the noise reads as not read."),
         *table(["Mechanism", "Planted", "a2, I (1/V)", "a2, Q (1/V)", "IIP2, I (dBm)", "IIP2, Q (dBm)"], rows),
     ]
+    if mechanism_data["passed"] and not mechanism_data["failures"]:
+        return lines + paragraph("Every check of those runs held.")
+    lines += ["The runs' own checks failed:", ""]
+    lines += [f"* {failure}" for failure in mechanism_data["failures"] or ["(the record names no failure)"]]
+    return lines + [""]
 
 
 def crossed_section(setup, data):
@@ -896,8 +917,7 @@ def record_lines(records_folder, loaded):
     names += [(MISMATCH[corner], loaded[f"mc_{corner}"]) for corner in CORNERS if MISMATCH[corner] != "signoff_koumix.json"]
     names += [(f"mc_ir100_{corner}.json", loaded[f"mc_ir100_{corner}"]) for corner in CORNERS]
     names += [("crossed.json", loaded["crossed"]), ("model_sweeps.json", loaded["sweeps"])]
-    if "mechanisms" in loaded:
-        names.append(("iip2_mechanisms.json", loaded["mechanisms"]))
+    names.append(("iip2_mechanisms.json", loaded["mechanisms"]))
     header = [f".. generated by make datasheet (python3 -m koumix.datasheet) from the records in "
               f"{Path(records_folder).as_posix()}; do not edit"]
     header += [f"   {name}: {data['made_by']}, commit {data['commit']}" for name, data in names]
@@ -962,10 +982,10 @@ def plot_histogram(path, values, bar, label):
 
 # the whole datasheet
 
-def build(records_folder, output, config=CONFIG, crossed=CROSSED, ask_mechanisms=False):
+def build(records_folder, output, config=CONFIG, crossed=CROSSED):
     """Write datasheet.rst and its plots into output; returns the rst's path."""
     output = Path(output)
-    loaded = load_all(records_folder, ask_mechanisms)
+    loaded = load_all(records_folder)
     setup = configuration(config)
     crossed_setup = configuration(crossed)
     mc = {corner: loaded[f"mc_{corner}"] for corner in CORNERS}
@@ -980,7 +1000,7 @@ def build(records_folder, output, config=CONFIG, crossed=CROSSED, ask_mechanisms
     lines += noise_section(loaded["signoff"], mc, plots)
     lines += mismatch_section(setup, mc, ir100, plots)
     lines += image_budget_section(ir100)
-    lines += iip2_budget_section(mc, loaded["sweeps"], loaded["sweep_points"], loaded.get("mechanisms"))
+    lines += iip2_budget_section(mc, loaded["sweeps"], loaded["sweep_points"], loaded["mechanisms"])
     lines += crossed_section(crossed_setup, loaded["crossed"])
     lines += layout_section(output)
 
@@ -1001,10 +1021,9 @@ def main(arguments):
     parser.add_argument("output", help="folder for datasheet.rst and its plots")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--crossed", default=CROSSED)
-    parser.add_argument("--mechanisms", action="store_true", help="add the IIP2 mechanism table from iip2_mechanisms.json")
     options = parser.parse_args(arguments)
     try:
-        path = build(options.records, options.output, options.config, options.crossed, options.mechanisms)
+        path = build(options.records, options.output, options.config, options.crossed)
     except (DatasheetError, records.RecordError, measure.MeasureError, OSError) as error:
         print(f"Error: datasheet: {error}", file=sys.stderr)
         return 1

@@ -167,12 +167,17 @@ def main():
     write("iip2_mechanisms.json", {
         "made_by": "targeted runs (synthetic)", "generator": MADE_BY, "commit": COMMIT,
         "corner": "tt", "vdd": 1.4, "offset_mhz": 20.0,
+        "nominal": {"a2_i": 0.012, "a2_q": -0.011, "iip2_i_dbm": 69.0, "iip2_q_dbm": 70.2},
+        "null": {"a2_i": -0.167, "a2_q": -0.057, "iip2_i_dbm": 46.3, "iip2_q_dbm": 55.7},
         "mechanisms": [
             {"mechanism": "op-amp 1 input offset", "planted": "2 mV at op-amp 1 of I",
-             "a2_i": 0.55, "a2_q": 0.004, "iip2_i_dbm": 48.0, "iip2_q_dbm": 86.0},
+             "a2_i": 0.55, "a2_q": 0.004, "iip2_i_dbm": 48.0, "iip2_q_dbm": 86.0,
+             "details_i": {"resolved": True}, "details_q": {"resolved": True}},
             {"mechanism": "switch threshold", "planted": "2 mV on the LO0 switch of rfp",
-             "a2_i": 0.09, "a2_q": 0.02, "iip2_i_dbm": 64.0, "iip2_q_dbm": 77.0},
+             "a2_i": 0.09, "a2_q": 0.02, "iip2_i_dbm": 64.0, "iip2_q_dbm": 77.0,
+             "details_i": {"resolved": True}, "details_q": {"resolved": True}},
         ],
+        "passed": True, "failures": [],
     })
 
 
