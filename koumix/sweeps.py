@@ -52,10 +52,11 @@ SUPPLY_V = 1.4
 MECHANISM = (
     "The model's a2 is a memoryless square law at each biquad's input, set to the value that the "
     "transistors of the sample showed with a CW blocker {offset:g} MHz above the LO at {low:g} and {high:g} dBm, "
-    "at {corner} and {supply:g} V. The model holds no dependence on the blocker's offset. The largest mechanism "
-    "found on transistors, op-amp 1's input offset against the blocker residue at its virtual ground "
-    "(Design failures, IIP2 with mismatch), changes with op-amp 1's loop gain at the offset, so the "
-    "offset sweep shows the model's assumption and not the transistors' behaviour."
+    "at {corner} and {supply:g} V. The model holds no dependence on the blocker's offset. The transistors' a2 "
+    "does: op-amp 1's input offset acts through the blocker residue at its virtual ground, which falls with "
+    "op-amp 1's loop gain at the offset, and a switch's threshold through the swing of the RF port, which falls "
+    "with the port's capacitance. So the offset sweep shows the model's assumption and not the transistors' "
+    "behaviour."
 ).format(offset=iip2.BEAT_HZ / 1e6, low=iip2.LEVELS_DBM[0], high=iip2.LEVELS_DBM[1], corner=CORNER, supply=SUPPLY_V)
 
 
