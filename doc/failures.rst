@@ -390,3 +390,37 @@ LO, that draft turned a Q that leads by more than 90 degrees into one that leads
 was found by working the phasors of RF above the LO through the model before its first run. The
 model now applies the error to the Q output, and a test of the compiled model holds it: with a
 phase error of +10 degrees, Q leads I by 100 degrees.
+
+Model blocker runs at a coarse time step
+----------------------------------------
+
+The first blocker runs of the compiled model used a 0.5 ns step limit and ngspice's default
+tolerances. A known a2 then read its IIP2 up to 0.23 dB off at 50 MHz and 0.06 dB off at 20 MHz,
+and the error moved with the other channel's a2, because the step pattern follows both outputs. The
+linear path alone left only nanovolts in the window means, so the error came from integrating the
+a2 term's fast envelope. At a 0.1 ns step limit with reltol = 1e-6 the same runs read within
+0.002 dB at 5, 20 and 50 MHz, for about 3 CPU seconds a run.
+
+IIP2 mechanisms under the bench's noise
+---------------------------------------
+
+The plan ranks op-amp 1's input offset first among the mechanisms of uncalibrated IIP2, from single
+mismatches planted in an earlier schematic (IIP2 with mismatch). The mechanism bench
+(bench/iip2_mechanisms.py, which `make mechanisms` runs) read the budget again on the receiver as it
+stands, at tt and 1.4 V with the extracted core (`signoff sim budget/koumix_budget.toml
+iip2_mechanisms` on commit f9a339b, with the bench before it was committed), each mismatch planted
+at a large step of either sign and scaled to one sigma of the kit's mismatch. At one sigma (1.21 mV for op-amp 1's input
+pair, 2.14 mV for a switch) op-amp 1's offset in the I channel reads +59.4 dBm (I) and +65.8 dBm
+(Q), the Q channel's +57.9 dBm (Q), and a switch's threshold +66.2 dBm (I quad) and +67.9 dBm
+(Q quad, whose reading is not odd in the step and fails its check). The samples of the mismatch run
+read +35 to +63 dBm as read, so a sample at +43 dBm would need about 12 sigma of op-amp 1's offset
+alone. The input pairs at four times their first area (attempt 3) have taken op-amp 1's offset out
+of first place, and what sets the samples' readings is not found yet.
+
+The same runs show why. The circuit without mismatch read +69.0 dBm (I) and +70.2 dBm (Q), and with
+a 10 uV offset on op-amp 1 of I, which can't move a2 by a measurable amount, +46.3 and +55.7 dBm:
+one reading of the blocker bench moves by 0.18 of a2 (I) with the time-step pattern alone, so it
+resolves only about +50 dBm, and the floor row's +69.0 dBm is one lucky reading. The mechanism
+figures above are differences of steps far over that noise. The mismatch readings above about
++45 dBm, the floor row and the stretch row can't be trusted until the bench reads settled shifts
+(iip2_reading in signoff/pending).

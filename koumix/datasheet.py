@@ -513,7 +513,7 @@ def interface_section(setup):
             "the divider switch on opposite clock edges."),
         *heading("Operating conditions"),
         *table(["Condition", "Range"], conditions),
-        f"Results are given at {len(setup['corner'])} corners:",
+        "The results are given at these corners:",
         "",
         *corner_table(setup),
     ]
@@ -733,9 +733,11 @@ def mismatch_section(setup, mc, ir100, plots):
     rows = []
     for corner in CORNERS:
         label = f"make mc CORNER={corner}"
-        iip2_values[corner] = sample_values(mc[corner], "mc_iip2", corner, "iip2_dbm", label)
+        reported = sample_values(mc[corner], "mc_iip2", corner, "iip2_dbm", label)
         flags = sample_values(mc[corner], "mc_iip2", corner, "iip2_ok", label)
-        rows.append(distribution_row(f"IIP2, worse channel (dBm), {corner}", iip2_values[corner], flags, "{:+.1f}"))
+        rows.append(distribution_row(f"IIP2, worse channel (dBm), {corner}", reported, flags, "{:+.1f}"))
+        iip2_values[corner] = sample_values(mc[corner], "mc_iip2", corner, "iip2_raw_dbm", label)
+        rows.append(distribution_row(f"IIP2, worse channel as read (dBm), {corner}", iip2_values[corner], flags, "{:+.1f}"))
     for corner in CORNERS:
         label = f"make mc CORNER={corner}"
         values = sample_values(mc[corner], "mc_ir", corner, "ir_db", label)
@@ -746,7 +748,7 @@ def mismatch_section(setup, mc, ir100, plots):
         ir_values[corner] = sample_values(ir100[corner], "mc_ir", corner, "ir_db", label)
         flags = sample_values(ir100[corner], "mc_ir", corner, "ir_ok", label)
         rows.append(distribution_row(f"Image rejection (dB), {corner}", ir_values[corner], flags, "{:.1f}"))
-    plots.append(("datasheet_iip2.png", plot_histogram, iip2_values, iip2_bar, "IIP2, worse channel (dBm)"))
+    plots.append(("datasheet_iip2.png", plot_histogram, iip2_values, iip2_bar, "IIP2, worse channel as read (dBm)"))
     plots.append(("datasheet_image.png", plot_histogram, ir_values, ir_bar, "Image rejection (dB)"))
     return [
         *heading("Mismatch"),
@@ -754,12 +756,14 @@ def mismatch_section(setup, mc, ir100, plots):
             "The mismatch benches run each sample at 1.4 V and hold it to the bars of the specification's",
             f"mismatch rows ({iip2_bar:+g} dBm for IIP2, {ir_bar:g} dB for image rejection). Each bench takes the",
             "sample's terms from short transistor runs and reads its figure through the model. The IIP2 bench",
-            "reports a channel that it can't resolve from its floor as a lower bound, and a channel whose DC",
-            "shift does not grow as the square of the blocker level fails every bar. The figures come from",
+            "reports a channel that reads within 20 dB of its floor constant as a lower bound at the bar itself,",
+            "without checking that its DC shift grows as the square of the blocker level, so the figure as read,",
+            "before that bound, is given beside it, and the histogram shows that. The column At the bar counts",
+            "the samples that the bench passes, which rests on the bound. The figures come from",
             f"{run_names(mc[corner] for corner in CORNERS)} (mc_ir and mc_iip2), and from",
             f"{run_names(ir100[corner] for corner in CORNERS)} (mc_ir alone)."),
         *table(["Figure", "Samples", "Median", "10th percentile", "Lowest", "At the bar"], rows),
-        *figure_line("datasheet_iip2.png", "IIP2 of the worse channel over the mismatch samples at tt, ss and ff"),
+        *figure_line("datasheet_iip2.png", "IIP2 of the worse channel as read over the mismatch samples at tt, ss and ff"),
         *figure_line("datasheet_image.png", "Image rejection over the mismatch samples of mc_ir alone at tt, ss and ff"),
     ]
 
@@ -894,6 +898,11 @@ def crossed_section(setup, data):
         *corner_table(setup),
         *paragraph(f"Figures of {run_name(data)}, with the worst value of each row at each corner:"),
         *table(header, rows),
+        *paragraph(
+            "The -3 dB corner leaves the specification's window of 1.5 to 2.7 MHz at two of these crossings,",
+            "fast transistors hot at 1.4 V with high passives and slow transistors cold with low passives,",
+            "because the passive spread alone nearly fills that window. No centring holds both, and the item",
+            "stands open in signoff/pending."),
     ]
 
 

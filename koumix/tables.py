@@ -59,7 +59,9 @@ def commit():
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise TableError("no commit to name the run by")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True)
+    # the record targets rewrite tables under doc/ as they go, which leaves the circuits and benches as committed
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
+                           cwd=ROOT, capture_output=True, text=True)
     return done.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 

@@ -2,24 +2,13 @@
 
 import math
 import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from koumix import blocks, iip2, measure, model, raw, spice
 
-ROOT = Path(__file__).resolve().parent.parent
 PARAMETERS = {"gm": 15e-3, "eta": 0.95, "rf": 5e3, "f0": 2e6, "q": 0.7}
-
-
-@pytest.fixture(scope="module")
-def osdi(tmp_path_factory):
-    target = tmp_path_factory.mktemp("model") / "koumix.osdi"
-    done = subprocess.run(["openvaf", str(ROOT / "model" / "koumix.va"), "-o", str(target)],
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return target
 
 
 def run(osdi, folder, sources, analysis, extra=None):

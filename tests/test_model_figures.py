@@ -1,27 +1,15 @@
 """The mismatch benches' figures through the compiled model, against the closed-form equations."""
 
 import math
-import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from koumix import iip2, measure, model
 
-ROOT = Path(__file__).resolve().parent.parent
 PARAMETERS = {"gm": 15.6e-3, "eta": 0.93, "rf": 5e3, "f0": 2e6, "q": 0.7}
 GAIN = iip2.conversion_gain(PARAMETERS["gm"], PARAMETERS["rf"], PARAMETERS["eta"])
 AMPLITUDES = [iip2.emf_amplitude(level) for level in iip2.LEVELS_DBM]
-
-
-@pytest.fixture(scope="module")
-def osdi(tmp_path_factory):
-    target = tmp_path_factory.mktemp("model") / "koumix.osdi"
-    done = subprocess.run(["openvaf", str(ROOT / "model" / "koumix.va"), "-o", str(target)],
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return target
 
 
 def exact_image_rejection_db(gain_db, phase_deg):

@@ -19,71 +19,94 @@ static CMOS, and a constant-gm bias makes the gain follow a resistor ratio.
 
 ## Results
 
-Every figure below comes from the clean-clone CI of commit eb59886 (`bash .ci/run`, 2026-12-20),
+Every figure below comes from the clean-clone CI of commit f9a339b (`bash .ci/run`, 2026-12-21),
 at the corners tt (1.5 V, 27 C), ss (1.4 V, -10 C, passives high) and ff (1.6 V, 70 C, passives
-low), except where a row names another run. In that run the mixer core is simulated as extracted
-from its drawn layout (capacitance only), with each transistor's parallel fingers merged into one
-instance (Design failures, CI past its time limit), and the other blocks as schematics with
-junction areas and estimated wire loads between blocks. The figures without mismatch in the tables
-below, and the rx run's figures at tt, read as in single-bench runs (`signoff sim`) of
-commit da1d056, before the fingers were merged, to the printed digits, but for the image rejection
-at ff (54.694 against 54.696 dB) and the IIP2 bench's floor.
-signoff calls the rows "met on the schematic" because four of the five cells are schematics. The
-two mismatch rows are taken through the model's equations in koumix/ from short transistor runs of
-every sample; they don't run the compiled model yet (Model).
+low), except where a row names another run. The run's figures are kept in doc/records as the record
+that the datasheet is made from. The From column says what was simulated: the mixer core as
+extracted from its drawn layout (capacitance only, parallel fingers merged; Design failures, CI past
+its time limit) with the other blocks as schematics with junction areas and estimated wire loads
+(extracted core), one block alone as a schematic (schematic), or the compiled baseband model with
+each mismatch sample's terms from short transistor runs of that sample (model). signoff calls every
+row "met on the schematic" because four of the five cells are schematics.
 
-| Row | Limit | Worst | Corner | From |
-|---|---|---|---|---|
-| I/Q phase, Q leading I (rx.iq_phase_deg) | 80 to 100 deg | 89.98 deg | ss | extracted core |
-| Conversion gain at 1 MHz, I and Q | 27 to 33 dB | 28.95 dB (30.69 dB highest) | ss (ff) | extracted core |
-| Baseband -3 dB corner | 1.5 to 2.7 MHz | 1.608 MHz (2.539 MHz highest) | ss (ff) | extracted core |
-| DSB noise figure at 1 MHz, frozen-LO estimate | 9 dB at most (7 dB stretch) | 6.43 dB (5.77 dB at tt) | ss | extracted core |
-| Image rejection without mismatch | 35 dB at least | 54.7 dB | ff | extracted core |
-| Supply current at 1.5 V | 10 mA at most | 7.57 mA | tt | extracted core |
-| Op-amp phase margin, 4 op-amps, differential and common mode | 45 deg at least | 70.7 deg | tt | extracted core |
-| Bias start-up after a supply ramp from zero | 10 us at most | 2.14 us | ss | extracted core |
-| Image rejection with mismatch, 20 samples at tt and 1.4 V | 90% of samples at 28 dB | 100% (31.6 dB lowest, 39.5 dB median) | tt | model equation |
-| Uncalibrated IIP2 with mismatch, 20 samples at tt and 1.4 V | 90% of samples at +35 dBm (+45 dBm stretch) | 95%, 19 of 20 at tt (+32.1 dBm lowest, +43.7 dBm median); stretch not met | tt | model equation |
-| Model agreement in conversion gain at 1 MHz | 0.5 dB at most | 0.15 dB (0.12 dB at tt, 0.09 dB at ff) | ss | model against extracted core |
+| Row | Limit | Worst | Corner | From | Run |
+|---|---|---|---|---|---|
+| I/Q phase, Q leading I (rx.iq_phase_deg) | 80 to 100 deg | 89.98 deg | ss | extracted core | CI f9a339b |
+| Conversion gain at 1 MHz, I and Q | 27 to 33 dB | 28.95 dB (30.69 dB highest) | ss (ff) | extracted core | CI f9a339b |
+| Baseband -3 dB corner | 1.5 to 2.7 MHz | 1.608 MHz (2.539 MHz highest) | ss (ff) | extracted core | CI f9a339b |
+| DSB noise figure at 1 MHz, frozen-LO estimate | 9 dB at most (7 dB stretch) | 6.43 dB (5.77 dB at tt) | ss | extracted core | CI f9a339b |
+| Image rejection without mismatch | 35 dB at least | 54.7 dB | ff | extracted core | CI f9a339b |
+| Supply current at 1.5 V | 10 mA at most | 7.57 mA | tt | extracted core | CI f9a339b |
+| Op-amp phase margin, 4 op-amps, differential and common mode | 45 deg at least | 70.7 deg | tt | extracted core | CI f9a339b |
+| Bias start-up after a supply ramp from zero | 10 us at most | 2.14 us | ss | extracted core | CI f9a339b |
+| Image rejection with mismatch, 20 samples at tt and 1.4 V | 90% of samples at 28 dB | 100% (31.6 dB lowest, 39.5 dB median) | tt | model | CI f9a339b |
+| Uncalibrated IIP2 with mismatch, 20 samples at tt and 1.4 V | 90% of samples at +35 dBm (+45 dBm stretch) | 95%, 19 of 20 (sample 19, Q, +32.4 dBm); stretch not met | tt | model | CI f9a339b |
+| Model agreement in conversion gain at 1 MHz | 0.5 dB at most | 0.15 dB (0.12 dB at tt, 0.09 dB at ff) | ss | model against extracted core | CI f9a339b |
 
-The IIP2 row is judged at the typical corner and met there, with the third of three recorded
-attempts (Design failures, IIP2 with mismatch). Since the fingers are merged, ngspice draws fewer
-threshold offsets in the core, so every later draw differs and the samples are a new draw of the
-same spread: sample 19 misses (+32.1 dBm, I), samples 4 and 11 read +35.1 and +35.3 dBm, and the
-worse channels of the others read +36.8 to +62.5 dBm. The clean-clone CI of commit 3e1de12, with
-the fingers apart, read 19 of 20 as well (+30.8 dBm lowest, +43.0 dBm median). The stretch row
-(+45 dBm) reads 0, because the bench reports a channel within 20 dB of its +55 dBm floor as the
-lower bound +35 dBm.
+The IIP2 row is met at the typical corner with the third of three recorded attempts (Design
+failures, IIP2 with mismatch), but the reading behind it is weak. Sample 19 misses in its Q channel
+(+32.4 dBm), and the bench reports every other channel at +35 dBm: a channel that reads within
+20 dB of the bench's +55 dBm floor constant is given as that lower bound, which is the bar itself,
+and its slope is not checked. As read, before that bound, the worse channels lie between +35.4 dBm
+(sample 4, Q, whose shift grows 10.7 dB between the two levels instead of 12 dB) and +62.8 dBm,
+with a median of +44.0 dBm, and in 27 of the 40 channels the shift's growth lies more than 1 dB
+from 12 dB. With the slope check on every channel that reads within 10 dB of the bar, the same
+readings would give 11 of 20, so the row's margin is not shown, and the reading stands in
+signoff/pending. The stretch row (+45 dBm) reads 0 for the same bound. Each sample's figure is now read
+through the compiled model with the corner's gain (29.85 dB at tt and 1.4 V, from the model's
+measured eta of 0.929 in place of the plan's 0.9), which puts every reading about 0.25 dB above the
+figures of the previous CI on the same draws.
 
-`make mc CORNER=ss` on da1d056, with the fingers apart, read 17 of 20 samples at +35 dBm at ss
-(+29.1 dBm lowest, +39.7 dBm median, +34.2 dBm at the 10th percentile; misses: samples 3, 14 and
-17), a floor of +89.6 dBm without mismatch, and image rejection with mismatch in every sample
-(31.1 dB lowest, 37.0 dB median). Its table is kept under doc/ as Mismatch run at ss. No row judges
-IIP2 at ss.
+Single mismatches planted one at a time in the receiver without mismatch (`make mechanisms`, record
+under doc/records) put op-amp 1's input offset at one sigma at +59.4 dBm (I channel) and +57.9 dBm
+(Q channel), and one switch's threshold at +66.2 dBm (I quad) and +67.9 dBm (Q quad), far over the
+samples' readings. The same runs show that one reading of the blocker bench moves with the
+time-step pattern alone by as much a2 as a channel at +46 dBm holds: the circuit without mismatch
+read +69.0 dBm (I) once, and +46.3 dBm with a 10 uV offset that can't matter (Design failures, IIP2 mechanisms under
+the bench's noise). So the floor row, the stretch row and every reading above about +45 dBm rest
+on a bench that doesn't resolve them, and what sets the samples' a2 is not found yet.
+
+`make mc CORNER=ss` (commit cc1d6cc, table under Mismatch run at ss) read 17 of 20 samples at
++35 dBm at ss with the same bound. The misses are samples 4 (Q, +28.8 dBm), 11 (I +34.0 and Q
++33.9 dBm) and 19 (Q, +31.8 dBm); as read, the worse channels have a median of +41.8 dBm and a 10th
+percentile of +33.7 dBm, and the floor without mismatch reads +89.7 dBm. Image rejection with
+mismatch holds in 20 of 20 samples (28.5 dB lowest, 36.3 dB median), and in 97 of 100 with
+`make mc-ir100 CORNER=ss` (23.7 dB lowest, 29.9 dB at the 10th percentile). `make mc CORNER=ff`
+(Mismatch run at ff) read 17 of 20 at +35 dBm, the misses being samples 4 (Q, +33.8 dBm), 11 (I,
++34.8 dBm) and 19 (Q, +32.1 dBm), with the worse channels as read at a median of +42.7 dBm and a
+10th percentile of +34.7 dBm, and image rejection in 20 of 20 (34.1 dB lowest) and in 100 of 100 (29.0 dB lowest). At tt
+the 100 samples of image rejection read 98 of 100 at 28 dB (26.6 dB lowest, 33.3 dB at the 10th
+percentile), and their first 20 equal the CI's to the digit. The records of make mc at ff and of
+make mc-ir100 name their commit "with uncommitted changes": in each the only change was a table under
+doc/ that the target run before it had rewritten, which the record targets now leave out of that
+test. No row judges either corner.
 
 The noise figure is an estimate from .noise with the LO frozen in phase LO0, because ngspice has no
 periodic noise analysis. One run at 401 MHz refers the noise of the source, the transconductor, the
 switches and the bias to the input, and one run at 1 MHz takes the output noise of the I biquad,
 divided by the conversion gain that the same bench measures in a short transient. The frozen state
-sees no switched-capacitor resistance at the op-amp input, so the op-amp noise is underestimated.
+sees no switched-capacitor resistance at the op-amp input, so the op-amp noise is underestimated,
+and it folds no noise from the LO harmonics. The Koumix datasheet (Noise) estimates both. At tt the
+excess noise factor of 2.78 splits as 2.32 for the transconductor, 0.17 and 0.10 for op-amps 1 and
+2, 0.19 for the biquad's resistors and 0.006 for the switches and gating.
 
-The project holds its own rows beside the specification's, from the same runs:
+The project holds its own rows beside the specification's, from the same run:
 
-| Row | Limit | Worst | Corner |
-|---|---|---|---|
-| Gain equation from the transconductor's g_m per side | 27 to 33 dB | 28.48 dB | ss |
-| Vds - Vdsat of the transconductor's NMOS pair | 0.15 V at least | 0.286 V | ss |
-| LO rise and fall times, 10 to 90%, at the switch gates | 125 ps at most | 99.4 ps | ss |
-| Gap between adjacent LO phases at VCM plus the switch threshold | 0 ps at least | 5.7 ps (127 to 133 ps at ss) | ff |
-| Divider output with a 1.2 GHz clock | 600 MHz | 600 MHz | every corner |
-| Image rejection that the LO timing allows, clock duty 49.5% and 50.5% | 35 dB at least | 39.3 dB | ss, 49.5% |
-| Gating and driver current | 1.3 mA at most | 0.67 mA | tt |
-| -3 dB corner of the biquad alone | 1.5 to 2.7 MHz | 1.595 MHz (2.583 MHz highest) | ss (ff) |
-| Floor of the IIP2 bench without mismatch, tt and 1.4 V | +55 dBm at least | +68.8 dBm | tt |
+| Row | Limit | Worst | Corner | From |
+|---|---|---|---|---|
+| Gain equation from the transconductor's g_m per side | 27 to 33 dB | 28.48 dB | ss | schematic |
+| Vds - Vdsat of the transconductor's NMOS pair | 0.15 V at least | 0.286 V | ss | schematic |
+| LO rise and fall times, 10 to 90%, at the switch gates | 125 ps at most | 99.4 ps | ss | extracted core |
+| Gap between adjacent LO phases at VCM plus the switch threshold | 0 ps at least | 5.7 ps (127 to 133 ps at ss) | ff | extracted core |
+| Divider output with a 1.2 GHz clock | 600 MHz | 600 MHz | every corner | extracted core |
+| Image rejection that the LO timing allows, clock duty 49.5% and 50.5% | 35 dB at least | 39.3 dB | ss, 49.5% | extracted core |
+| Gating and driver current | 1.3 mA at most | 0.67 mA | tt | extracted core |
+| -3 dB corner of the biquad alone | 1.5 to 2.7 MHz | 1.595 MHz (2.583 MHz highest) | ss (ff) | schematic |
+| Floor of the IIP2 bench without mismatch, tt and 1.4 V | +55 dBm at least | +69.0 dBm | tt | model |
 
-The floor's run reads +68.8 dBm (I) and +69.9 dBm (Q); with the fingers apart and the sparse solver
-it read +82.7 dBm (I) and +68.2 dBm (Q) (signoff sim of mc_iip2 on the working tree of commit
-94ad1f8 with this circuit).
+The floor's run reads +69.0 dBm (I) and +70.2 dBm (Q), as the difference of two shifts that don't
+grow as the square of the level (2.5 and -10.5 dB between the levels), and the same circuit read
++46.3 dBm (I) with a negligible change (Design failures, IIP2 mechanisms under the bench's noise).
 
 The supply current at tt splits as 2.91 mA for the transconductor, 0.22 mA for the divider, 0.67 mA
 for the gating and drivers, 3.64 mA for the four op-amps and 0.13 mA for the bias, read from the
@@ -95,8 +118,13 @@ conversion gain lies within 0.01 dB of rx's at each corner.
 
 Across the 20 image-rejection samples at tt the LO timing moves the Q gain by -0.30 to +0.45 dB and
 the quadrature by -0.20 to +0.33 degrees, and the biquads add -0.05 to +0.07 dB and -0.45 to +0.42
-degrees. On three mismatch seeds the equation reads within 0.8 dB of the whole-receiver transient
-of the same draws, on an earlier circuit (Design failures, Window model blind to a late switch-on).
+degrees. On three mismatch seeds the image-rejection equation reads within 0.8 dB of the
+whole-receiver transient of the same draws, on an earlier circuit (Design failures, Window model
+blind to a late switch-on); through the compiled model each sample reads the equation's figure to
+four decimals. The planted gating-driver fault moves the model's image rejection of samples 1 to 3
+from 37.97, 42.78 and 31.57 dB to 19.36, 22.08 and 23.16 dB (signoff sim of mc_ir on a patched copy
+of the working tree that became commit cc1d6cc, with its core drawn again), so image_rejection_model fails with it, as the CI's
+faults check shows.
 
 ## Model
 
@@ -107,28 +135,62 @@ the Q output being the negative of the envelope's Q part (Koumix architecture, C
 channel turns the transconductor's current into a baseband current (sqrt 2 / pi) g_m eta e and the
 biquad's two integrators, written with ddt, turn that into a voltage with DC transimpedance R_F
 and poles f0, Q. The Q channel has its gain and phase errors, each channel a second-order term
-a2 |envelope|^2 / 2 at its output, and the input white and flicker noise sources.
+a2 |envelope|^2 / 2 at its biquad input, and each envelope part an independent white and flicker
+input noise en (corner fc).
 
 The model bench (bench/model.py) takes the parameters from block runs at the corner: g_m from the
 transconductor's AC run, eta from a 300 ns transient of the transconductor, divider and core with
 ideal virtual grounds at vcm (the baseband current at 10 MHz against the ideally commutated one),
-and R_F, f0 and Q from a fit to the biquad's transimpedance in an AC run with the core's shunt
-capacitance at its inputs. It runs the model's AC response and a 1.8 us transient of the whole
-receiver with one tone 1 MHz above the LO, and prints cg_error_db for the row model_agreement.
-Runs of the bench (`signoff sim signoff/koumix.toml model --corner C`, on the working tree that
-became the commit adding the model):
+R_F, f0 and Q from a fit to the biquad's transimpedance in an AC run with the core's shunt
+capacitance at its inputs, and en and fc from the noise bench's frozen-LO parts. The receiver's
+added noise referred to the envelope's I part is en^2 = 2 (S_rf - 4kTR_s) + S_bb / G, where S_rf is
+the RF run's input-referred density, S_bb the I biquad's output density and G the conversion power
+gain, and fc comes from the baseband part at 10 kHz and 1 MHz. The bench runs the model's AC
+response, drives both of its outputs with the envelope of RF above the LO, and runs a 1.8 us
+transient of the whole receiver with one tone 1 MHz above the LO. cg_error_db is the worse of the
+two channels. In the CI of commit f9a339b:
 
-| Corner | g_m per side (mS) | eta I, Q | R_F (ohm) | f0 (MHz) | Q | Model gain (dB) | Transistors I, Q (dB) | Error (dB) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 15.58 | 0.949, 0.951 | 4981 | 2.021 | 0.698 | 30.11 | 30.22, 30.24 | 0.12 |
-| ss | 13.02 | 0.916, 0.917 | 5532 | 1.615 | 0.699 | 28.80 | 28.95, 28.95 | 0.15 |
-| ff | 18.27 | 0.952, 0.957 | 4376 | 2.601 | 0.697 | 30.56 | 30.66, 30.69 | 0.09 |
+| Corner | g_m per side (mS) | eta I, Q | R_F (ohm) | f0 (MHz) | Q | en (nV/sqrt(Hz)) | fc (kHz) | Model gain I, Q (dB) | Transistors I, Q (dB) | Error (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 15.58 | 0.949, 0.951 | 4981 | 2.021 | 0.698 | 3.02 | 11.6 | 30.11, 30.13 | 30.22, 30.24 | 0.12 |
+| ss | 13.02 | 0.916, 0.917 | 5532 | 1.615 | 0.699 | 3.13 | 9.1 | 28.80, 28.81 | 28.95, 28.95 | 0.15 |
+| ff | 18.27 | 0.952, 0.957 | 4376 | 2.601 | 0.697 | 3.00 | 17.1 | 30.56, 30.61 | 30.66, 30.69 | 0.09 |
 
-The model reads 0.1 to 0.15 dB under the transistors at each corner. At tt the model's -3 dB
-corner, 1.995 MHz, lies within 1 kHz of the biquad's own in the same AC run, read from the raw
-files of the tt run. The Q channel's errors from the core run are 0.01 to 0.05 dB and -0.11 to
-+0.04 degrees. The noise sources stand at zero, the mismatch benches don't run the model yet and
-`make model` doesn't run the blocker sweeps yet; all three stand in signoff/pending.
+The model reads 0.1 to 0.15 dB under the transistors at each corner, and its -3 dB corner lies
+within 0.2 kHz of the biquad's own in the same AC run. Its own .noise run gives the frozen-LO noise
+figure of the same parts to the printed digit (5.7725 dB at tt). Fitted at 10 kHz and 1 MHz, the
+model's input noise lies within -9% and +6% of the transistors' from 30 kHz to 2 MHz, and 31% under
+at 1 kHz, where the op-amps' flicker noise falls faster than 1/f (one run at tt, not in CI).
+
+The mismatch benches read each sample's figure through the compiled model. mc_ir gives the model the
+sample's Q gain and phase errors at 1 MHz (its LO windows through the switched RF port, and the two
+biquads' mismatch) and reads the image rejection from the model's outputs. mc_iip2 takes each
+channel's a2 from the two levels of the sample's transistor transient, runs the model under the
+same blocker schedule with the corner's g_m, eta, R_F, f0 and Q from block runs without mismatch,
+and reads the IIP2 from the model's shifts with the model's own DC gain. Whether a channel is bounded
+by the bench's floor or fails its slope check is decided on the transistors' shifts. The closed-form
+equations in koumix/ stay as the tests' oracle.
+
+`make model` runs the blocker sweeps through the model at the typical corner with the median and the
+worst sample of the CI's mismatch record, and records them under doc/ (Model blocker sweeps). The
+model's a2 stands for a memoryless square law at the biquad input, with the value that the sample's
+transistors showed under a blocker 20 MHz above the LO at -35 and -29 dBm, at tt and 1.4 V. It holds
+no dependence on the blocker's offset, while on transistors op-amp 1's input offset acts through the
+blocker residue at its virtual ground, which falls with op-amp 1's loop gain at the offset, and a
+switch's threshold through the RF port's swing. So the offset sweep shows the model's assumption,
+not the transistors'. The DC shift
+grows 2.0000 dB/dB from -45 to -20 dBm, a two-tone test through the model (LO + 20 and LO + 21 MHz,
+IM2 at 1 MHz) reads the same IIP2 within 0.001 dB, and the biquad rejects the beat by 15.9 dB at
+5 MHz, 39.8 dB at 20 MHz and 55.7 dB at 50 MHz against its in-band gain (make model on commit
+3e6ba0e, samples 13 and 19).
+
+## Datasheet
+
+The Koumix datasheet (doc/datasheet.rst) is made by `make datasheet` from the records under
+doc/records: the CI's run, `make mc` at ss and ff, `make mc-ir100` at each corner, `make crossed`
+and `make model`. It gives the design, its interface and operating conditions, the results per
+corner with their source and run, the mismatch distributions, the budgets for noise, image
+rejection and IIP2, the crossed corners and the layout, with its plots.
 
 ## Mixer core layout
 
@@ -152,9 +214,10 @@ opposite plate order, so bip and bin extract at 426.7 and 422.7 fF.
 the pairings that the locked corners leave out: slow transistors cold with low passives, slow hot
 with high, fast hot at 1.4 V with high, fast cold at 1.6 V with low, and typical transistors hot
 with high passives and cold with low. Its table is kept under doc/ as Crossed corners. Every block works at
-each of them. The -3 dB corner leaves the window at two of them: on commit da1d056 the whole
-receiver reads 1.474 MHz with fast transistors and high passives at 70 C and 1.4 V, and 2.736 MHz
-with slow transistors and low passives at -10 C, where the biquad alone reads 2.742 MHz. The
+each of them. The -3 dB corner leaves the window at two of them: on commit 2643167 the whole
+receiver reads 1.474 MHz with fast transistors and high passives at 70 C and 1.4 V, and 2.737 MHz
+with slow transistors and low passives at -10 C, where the biquad alone reads 2.742 MHz, the same
+as on commit da1d056 before the core's fingers were merged. The
 passive spread alone covers a ratio of about 1.76 against the window's 1.8, so no centring holds
 both, and the pairing stands in signoff/pending.
 
@@ -163,44 +226,56 @@ both, and the pairing stands in signoff/pending.
 `make typ` simulates the whole receiver at the typical corner and prints its figures.
 `make check` installs the Python packages it uses, runs the tests of the measurements and the
 model, draws and extracts the core, compiles the model, runs `signoff run` on every configuration
-in signoff/ and prints signoff/pending. `make model` compiles the model; its blocker sweeps are not
-built yet, so it ends with an error that says so. CI runs
-`.ci/run`, which calls `make check`. `make mc CORNER=ss` runs the two mismatch benches over 20
-samples at the named corner and records their table under doc/, and at tt it also compares the
-image-rejection equation with the whole-receiver transient on three seeds. `make crossed` records
-the crossed corners.
+in signoff/ and prints signoff/pending. CI runs `.ci/run`, which calls `make check`. `make record`
+then keeps that run's figures under doc/records.
+
+`make mc CORNER=ss` runs the two mismatch benches over 20 samples at the named corner, keeps their
+table under doc/ and their record under doc/records, runs `make mc-ir100` (image rejection alone
+over 100 samples) and, at tt, compares the image-rejection equation with the whole-receiver
+transient on three seeds. `make model` compiles the model and runs its blocker sweeps. `make
+mechanisms` reads the IIP2 budget by mechanism from single mismatches planted one at a time in the
+nominal receiver. `make crossed` records the crossed corners, and `make datasheet` makes the
+datasheet and its plots from the records. A run of these targets that misses a row still writes its
+table and record, with the miss in it.
 
 `signoff` is a tool that the project needs: it is installed on the machines (`signoff help`), and
 it judges every row of the specification from fresh simulations at every corner. Only a last line
 that reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending. Magic, netgen and KLayout must be installed as well, for the drawn core.
+signoff/pending. Magic, netgen and KLayout must be installed as well, for the drawn core, and
+OpenVAF for the model.
 
 ## CPU time
 
-Each simulation is one ngspice thread. The table gives the wall time of each run in the clean-clone
-CI of commit eb59886, with eight runs sharing the 8 cores of an Intel Xeon at 2.0 GHz, so it
-overstates CPU time a little; the IIP2 bench prints the CPU time of its own transient.
+Each simulation is one ngspice thread. The clean-clone CI of commit f9a339b took 124 minutes of
+wall time and 461 CPU minutes (`bash .ci/run`), but it shared the 8 cores of the machine with a
+mismatch run of five ngspice jobs and two more simulations, so both figures overstate what CI
+needs. Its koumix configuration's rows took 7067 s and its faults 269 s. The command benches print
+the CPU time of their own simulations, which the sharing inflates less:
 
-| Bench | tt | ss | ff |
+| Bench, its CPU in the CI of f9a339b | tt | ss | ff |
+|---|---|---|---|
+| noise: 1.8 us gain transient, frozen-LO .noise runs | 453 s, 2 s | 428 s, 2 s | 451 s, 2 s |
+| model: block runs, frozen-LO .noise runs, 1.8 us whole-receiver transient | 60 s, 2 s, 474 s | 46 s, 3 s, 487 s | 56 s, 2 s, 497 s |
+| mc_iip2, a sample at tt and 1.4 V: block runs, blocker transient | 40 to 72 s, 794 to 1111 s | | |
+
+The clean-clone CI of commit eb59886, with nothing else on the machine, gives the wall time of the
+deck benches, eight runs sharing the 8 cores of an Intel Xeon at 2.0 GHz:
+
+| Bench, wall time in the CI of eb59886 | tt | ss | ff |
 |---|---|---|---|
 | rx (3 us whole-receiver transient and its measurement) | 783 s | 780 s | 809 s |
-| noise (1.8 us gain transient and two frozen-LO .noise runs) | 459 s | 453 s | 470 s |
 | loop (eight loop-gain probes) | 7 s | 10 s | 8 s |
 | startup (20 us from a supply ramp) | 13 s | 9 s | 10 s |
 | tca, biquad | 2 s or less | 2 s or less | 2 s or less |
 | lo (each of three clock duty cycles) | 8 to 9 s | 8 to 14 s | 7 to 10 s |
 | mc_ir, a sample at tt and 1.4 V | 30 to 45 s | | |
 | mc_iip2, a sample at tt and 1.4 V (CPU of its transient) | 638 to 764 s | | |
-| model (block runs, the model's AC run, a 1.8 us whole-receiver transient) | 588 s | 763 s | 795 s |
 
-That CI took 51 minutes of wall time (`bash .ci/run`, 3036 s), of which the koumix configuration's
-rows took 2823 s and its faults 160 s. Koumix architecture (Verification) allows the IIP2 bench 8
-CPU minutes a sample; it takes 11 to 13, and that stands in signoff/pending. Before the core's
-fingers were merged and the transient decks took the KLU solver, the clean-clone CI of commit
-3e1de12 took 117 minutes of wall time and 794 CPU minutes on the same machine, with IIP2 samples of
-1543 to 1969 CPU s (Design failures, CI past its time limit). The minutes of each bench in
-signoff/koumix.toml are time-outs. The model bench came after that CI; its times are those of the
-runs in Model, with nine or ten runs sharing the cores.
+That CI took 51 minutes of wall time, and the CI of the model's commit b2e69ff 65 minutes. Koumix
+architecture (Verification) allows the IIP2 bench 8 CPU minutes a sample; it takes 11 to 13 alone,
+and that stands in signoff/pending. The mismatch benches now also run the block runs that give
+the model its parameters (about 40 CPU s a sample for eta) and the model itself (a few CPU s). The
+minutes of each bench in signoff/koumix.toml are time-outs.
 
 ## Interface
 
