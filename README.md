@@ -20,14 +20,15 @@ static CMOS, and a constant-gm bias makes the gain follow a resistor ratio.
 ## Results
 
 Every figure below comes from the clean-clone CI of commit f9a339b (`bash .ci/run`, 2026-12-21),
-at the corners tt (1.5 V, 27 C), ss (1.4 V, -10 C, passives high) and ff (1.6 V, 70 C, passives
-low), except where a row names another run. The run's figures are kept in doc/records as the record
-that the datasheet is made from. The From column says what was simulated: the mixer core as
-extracted from its drawn layout (capacitance only, parallel fingers merged; Design failures, CI past
-its time limit) with the other blocks as schematics with junction areas and estimated wire loads
-(extracted core), one block alone as a schematic (schematic), or the compiled baseband model with
-each mismatch sample's terms from short transistor runs of that sample (model). signoff calls every
-row "met on the schematic" because four of the five cells are schematics.
+which the CI of commit 9661cfb read again to the printed digit, at the corners tt (1.5 V, 27 C), ss
+(1.4 V, -10 C, passives high) and ff (1.6 V, 70 C, passives low), except where a row names another
+run. The run's figures are kept in doc/records as the record that the datasheet is made from. The
+From column says what was simulated: the mixer core as extracted from its drawn layout (capacitance
+only, parallel fingers merged; Design failures, CI past its time limit) with the other blocks as
+schematics with junction areas and estimated wire loads (extracted core), one block alone as a
+schematic (schematic), or the compiled baseband model with each mismatch sample's terms from short
+transistor runs of that sample (model). signoff calls every row "met on the schematic" because four
+of the five cells are schematics.
 
 | Row | Limit | Worst | Corner | From | Run |
 |---|---|---|---|---|---|
@@ -186,9 +187,9 @@ IM2 at 1 MHz) reads the same IIP2 within 0.001 dB, and the biquad rejects the be
 
 ## Datasheet
 
-The Koumix datasheet (doc/datasheet.rst) is made by `make datasheet` from the records under
-doc/records: the CI's run, `make mc` at ss and ff, `make mc-ir100` at each corner, `make crossed`
-and `make model`. It gives the design, its interface and operating conditions, the results per
+The Koumix datasheet, kept under doc/, is made by `make datasheet` from the records under
+doc/records: the CI's run, `make mc` at ss and ff, `make mc-ir100` at each corner, `make crossed`,
+`make model` and the mechanism bench. It gives the design, its interface and operating conditions, the results per
 corner with their source and run, the mismatch distributions, the budgets for noise, image
 rejection and IIP2, the crossed corners and the layout, with its plots.
 
@@ -246,36 +247,30 @@ OpenVAF for the model.
 
 ## CPU time
 
-Each simulation is one ngspice thread. The clean-clone CI of commit f9a339b took 124 minutes of
-wall time and 461 CPU minutes (`bash .ci/run`), but it shared the 8 cores of the machine with a
-mismatch run of five ngspice jobs and two more simulations, so both figures overstate what CI
-needs. Its koumix configuration's rows took 7067 s and its faults 269 s. The command benches print
-the CPU time of their own simulations, which the sharing inflates less:
+Each simulation is one ngspice thread. The clean-clone CI of commit 9661cfb, alone on the 8 cores
+of the machine (an Intel Xeon at 2.0 GHz), took 50 minutes of wall time and 324 CPU minutes (`bash
+.ci/run`), of which the koumix configuration's rows took 2742 s and its faults 173 s. It read every
+figure of the CI of f9a339b to the printed digit. The deck benches' times are the wall time of each
+run with eight runs sharing the cores, and the command benches print the CPU time of their own
+simulations:
 
-| Bench, its CPU in the CI of f9a339b | tt | ss | ff |
+| Bench, in the CI of 9661cfb | tt | ss | ff |
 |---|---|---|---|
-| noise: 1.8 us gain transient, frozen-LO .noise runs | 453 s, 2 s | 428 s, 2 s | 451 s, 2 s |
-| model: block runs, frozen-LO .noise runs, 1.8 us whole-receiver transient | 60 s, 2 s, 474 s | 46 s, 3 s, 487 s | 56 s, 2 s, 497 s |
-| mc_iip2, a sample at tt and 1.4 V: block runs, blocker transient | 40 to 72 s, 794 to 1111 s | | |
+| rx (3 us whole-receiver transient and its measurement), wall | 635 s | 628 s | 643 s |
+| noise: 1.8 us gain transient, frozen-LO .noise runs, CPU | 393 s, 2 s | 375 s, 1 s | 383 s, 1 s |
+| model: block runs, frozen-LO .noise runs, 1.8 us whole-receiver transient, CPU | 32 s, 1 s, 335 s | 34 s, 3 s, 394 s | 41 s, 1 s, 412 s |
+| loop (eight loop-gain probes), wall | 6 s | 7 s | 6 s |
+| startup (20 us from a supply ramp), wall | 8 s | 8 s | 10 s |
+| tca, biquad, wall | 1 s or less | 1 s or less | 1 s or less |
+| lo (each of three clock duty cycles), wall | 7 s | 6 to 7 s | 6 to 8 s |
+| mc_ir, a sample at tt and 1.4 V, wall | 21 to 38 s | | |
+| mc_iip2, a sample at tt and 1.4 V: block runs, blocker transient, CPU | 31 to 49 s, 565 to 691 s | | |
 
-The clean-clone CI of commit eb59886, with nothing else on the machine, gives the wall time of the
-deck benches, eight runs sharing the 8 cores of an Intel Xeon at 2.0 GHz:
-
-| Bench, wall time in the CI of eb59886 | tt | ss | ff |
-|---|---|---|---|
-| rx (3 us whole-receiver transient and its measurement) | 783 s | 780 s | 809 s |
-| loop (eight loop-gain probes) | 7 s | 10 s | 8 s |
-| startup (20 us from a supply ramp) | 13 s | 9 s | 10 s |
-| tca, biquad | 2 s or less | 2 s or less | 2 s or less |
-| lo (each of three clock duty cycles) | 8 to 9 s | 8 to 14 s | 7 to 10 s |
-| mc_ir, a sample at tt and 1.4 V | 30 to 45 s | | |
-| mc_iip2, a sample at tt and 1.4 V (CPU of its transient) | 638 to 764 s | | |
-
-That CI took 51 minutes of wall time, and the CI of the model's commit b2e69ff 65 minutes. Koumix
-architecture (Verification) allows the IIP2 bench 8 CPU minutes a sample; it takes 11 to 13 alone,
-and that stands in signoff/pending. The mismatch benches now also run the block runs that give
-the model its parameters (about 40 CPU s a sample for eta) and the model itself (a few CPU s). The
-minutes of each bench in signoff/koumix.toml are time-outs.
+Koumix architecture (Verification) allows the IIP2 bench 8 CPU minutes a sample; it takes 10 to 12
+with the block runs that give the model its parameters, and that stands in signoff/pending. The
+clean-clone CI of commit f9a339b took 124 minutes of wall time and 461 CPU minutes while a mismatch
+run of five ngspice jobs and two more simulations shared the machine. The minutes of each bench in
+signoff/koumix.toml are time-outs.
 
 ## Interface
 
