@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 # magic's rc file reads the kit's path from the environment
 export PDK_ROOT
 
-.PHONY: typ check deps test signoff pending mc mc-ir100 record core extracted crossed model mechanisms datasheet clean
+.PHONY: typ check deps test signoff pending mc mc-ir100 twotone record core extracted crossed model mechanisms datasheet clean
 
 typ:
 	signoff sim signoff/koumix.toml rx --corner tt
@@ -55,7 +55,15 @@ mc: deps extracted build/model/koumix.osdi
 	$(PYTHON) -m koumix.tables mc build/signoff/mc_$(CORNER) $(CORNER) doc/mc_$(CORNER).rst
 	$(PYTHON) -m koumix.records build/signoff/mc_$(CORNER) signoff/koumix.toml "make mc CORNER=$(CORNER)" doc/records/mc_$(CORNER).json
 	$(MAKE) mc-ir100 CORNER=$(CORNER)
-	if [ "$(CORNER)" = tt ]; then $(PYTHON) bench/mc_ir_rx.py --seeds 1 2 3 --record doc/mc_ir_against_rx.txt; fi
+	if [ "$(CORNER)" = tt ]; then $(MAKE) twotone && $(PYTHON) bench/mc_ir_rx.py --seeds 1 2 3 --record doc/mc_ir_against_rx.txt; fi
+
+# the two-tone check of the IIP2 bench on three samples of make mc's draws at tt
+TWOTONE_SAMPLES = 1 4 19
+TWOTONE_RUNS = build/signoff/mc_tt/spec/mc_iip2/tt_iip2_bar_dbm_35_iip2_stretch_dbm_45_vdd_1.4
+twotone: deps
+	$(PYTHON) bench/iip2_twotone.py $(foreach n,$(TWOTONE_SAMPLES),$(TWOTONE_RUNS)_sample_$(n)) \
+		--out build/twotone_tt --jobs $(JOBS) --json doc/records/mc_twotone_tt.json
+	$(PYTHON) -m koumix.tables twotone doc/records/mc_twotone_tt.json doc/mc_twotone_tt.rst
 
 # image rejection is cheap, so it also runs with 100 samples, whose first 20 are the draws above
 mc-ir100: deps extracted build/model/koumix.osdi

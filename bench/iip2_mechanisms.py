@@ -343,7 +343,7 @@ def blocker_deck(folder, netlist, includes=(BIQUAD, TOP)):
         f".param rise1={rise1:.6e} rise2={rise2:.6e} ramp={SCHEDULE.ramp:.6e}",
         mc_iip2.OPTIONS,
         ".save " + " ".join(mc_iip2.SAVED),
-        f".tran 20p {SCHEDULE.stop:.6e}",
+        f".tran {mc_iip2.STEP} {SCHEDULE.stop:.6e} 0 {mc_iip2.STEP}",
         ".control", "run", "write blocker.raw", ".endc",
         f".include {BODY}",
     ]
@@ -391,10 +391,10 @@ def run_all(paths, jobs=JOBS):
     return cpu
 
 
-def read_run(folder):
+def read_run(folder, schedule=SCHEDULE):
     """Each channel's shifts at the two levels and its a2, from a finished blocker run."""
     plot = raw.last(Path(folder) / "blocker.raw", "transient")
-    shifts = {channel: iip2.shifts(plot["time"], plot[f"v(out{channel}p)"] - plot[f"v(out{channel}n)"], SCHEDULE)
+    shifts = {channel: iip2.shifts(plot["time"], plot[f"v(out{channel}p)"] - plot[f"v(out{channel}n)"], schedule)
               for channel in CHANNELS}
     return shifts, iip2.coefficients(shifts)
 

@@ -6,6 +6,9 @@ koumix lo path: divider and mixer core, edges, non-overlap, skew, supply current
 .param tclk=1.25n
 .param duty=0.5
 
+* common mode of the quads, as the bias block's divider makes it at each supply
+.param vcm={0.3 * vdd}
+
 * separate supplies
 vddd vdd_div 0 {vdd}
 vddc vdd_core 0 {vdd}
@@ -32,19 +35,19 @@ xtbip bip tbip 0 sky130_fd_pr__res_high_po w=1.41 l=21.4
 xtbin bin tbin 0 sky130_fd_pr__res_high_po w=1.41 l=21.4
 xtbqp bqp tbqp 0 sky130_fd_pr__res_high_po w=1.41 l=21.4
 xtbqn bqn tbqn 0 sky130_fd_pr__res_high_po w=1.41 l=21.4
-vtrfp trfp 0 0.45
-vtrfn trfn 0 0.45
-vtbip tbip 0 0.45
-vtbin tbin 0 0.45
-vtbqp tbqp 0 0.45
-vtbqn tbqn 0 0.45
+vtrfp trfp 0 {vcm}
+vtrfn trfn 0 {vcm}
+vtbip tbip 0 {vcm}
+vtbin tbin 0 {vcm}
+vtbqp tbqp 0 {vcm}
+vtbqn tbqn 0 {vcm}
 
 * on-resistance probe, zero except in the operating point
 iprobe bip rfp 0
 
 * switch threshold at 100 nA per square and vds near 50 mV, source at vcm, operating point only
 xrep repd repg reps 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=5.8 as=5.8 pd=42.3 ps=42.3
-vreps reps 0 0.45
+vreps reps 0 {vcm}
 irep 0 repd 26.7u
 vrepr repr 0 0.5
 erep repg 0 repd repr 200
@@ -53,11 +56,11 @@ crep repd 0 1p
 * divider state with lo0 asserted and clk high, quads at vcm
 .ic v(xdiv.mq)={vdd} v(xdiv.mqb)=0 v(xdiv.sq)=0 v(xdiv.sqb)={vdd}
 .ic v(xdiv.ca1)=0 v(xdiv.cb1)={vdd} v(xdiv.ca2)={vdd} v(xdiv.cb2)=0 v(xdiv.ckm)={vdd} v(xdiv.cks)=0
-.ic v(rfp)=0.45 v(rfn)=0.45 v(bip)=0.45 v(bin)=0.45 v(bqp)=0.45 v(bqn)=0.45
+.ic v(rfp)={vcm} v(rfn)={vcm} v(bip)={vcm} v(bin)={vcm} v(bqp)={vcm} v(bqn)={vcm}
 .nodeset v(xdiv.mq)={vdd} v(xdiv.mqb)=0 v(xdiv.sq)=0 v(xdiv.sqb)={vdd}
 
 .control
-save v(rfp) v(bip) i(vtbip) v(repg) v(vdd_core) i(vddc) i(vddd)
+save v(rfp) v(bip) i(vtbip) v(repg) v(reps) v(vdd_core) i(vddc) i(vddd)
 save v(xcore.lo0) v(xcore.lo90) v(xcore.lo180) v(xcore.lo270) v(ph0)
 
 * on-resistance of the lo0 switch from rfp to bip, clock held high
@@ -65,7 +68,9 @@ alter iprobe dc = 100u
 op
 rusage time
 let switch_ron_ohm = (v(rfp) - v(bip)) / (100u + i(vtbip))
-let switch_vth_v = v(repg) - 0.45
+let switch_vth_v = v(repg) - v(reps)
+let vcm_v = v(reps)
+set vcm_op = $&vcm_v
 set vth_op = $&switch_vth_v
 print switch_ron_ohm switch_vth_v
 alter iprobe dc = 0
@@ -80,7 +85,7 @@ let vsup = v(vdd_core)[0]
 let lo10 = 0.1 * vsup
 let lo50 = 0.5 * vsup
 let lo90 = 0.9 * vsup
-let lon = 0.45 + $vth_op
+let lon = $vcm_op + $vth_op
 meas tran t0 when v(xcore.lo0)=$&lo50 td=5n rise=1
 let td0 = t0 - tlo / 8
 let td90 = td0 + tlo / 4

@@ -22,6 +22,11 @@ SCHEDULE = iip2.SCHEDULE
 # more CPU. klu reads the same window means as the default sparse solver within 0.3 uV for a
 # third less CPU
 OPTIONS = ".option reltol=1e-3 trtol=1 klu"
+# the steps sit at their 20 ps cap most of the run, and that cap left a DC error of 13 uV without
+# mismatch and of 40 uV at -29 dBm in a failing sample. a 10 ps cap reads within 1 uV of runs whose
+# steps are all set by the truncation error, for 1.6 times the CPU. reltol = 2e-4 or 5e-4 leaves
+# the steps to the truncation error and the window means wander by 5 to 13 uV
+STEP = "10p"
 
 # the model's parameters are the corner's, so its block runs turn mismatch off; the sample's own a2
 # comes from its blocker run, and its own transconductor gain is printed beside the corner's
@@ -63,7 +68,7 @@ def blocker_run(folder):
         f".param rise1={rise1:.6e} rise2={rise2:.6e} ramp={SCHEDULE.ramp:.6e}",
         OPTIONS,
         ".save " + " ".join(SAVED),
-        f".tran 20p {SCHEDULE.stop:.6e}",
+        f".tran {STEP} {SCHEDULE.stop:.6e} 0 {STEP}",
         ".control", "run", "write blocker.raw", ".endc",
     ]
     spice.run(deck("blocker", "mc_iip2_blocker.sp", folder, lines), folder)
@@ -100,17 +105,22 @@ def main():
         blocker_cpu = cpu_seconds() - gain_cpu
         swing = port_swing(plot)
 
-        shifts = {channel: iip2.shifts(plot["time"], plot[f"v(out{channel}p)"] - plot[f"v(out{channel}n)"], SCHEDULE)
-                  for channel in ("i", "q")}
+        found = {channel: iip2.windows(plot["time"], plot[f"v(out{channel}p)"] - plot[f"v(out{channel}n)"], SCHEDULE)
+                 for channel in ("i", "q")}
+        shifts = {channel: (first - reference, second - reference)
+                  for channel, ((reference, _), (first, _), (second, _)) in found.items()}
+        drifts = {channel: tuple(drift for _, drift in windows) for channel, windows in found.items()}
         second = iip2.coefficients(shifts)
         parameters.update(a2i=second["i"], a2q=second["q"])
         gains = model.dc_gain(folder, parameters)
         modelled = model.blocker_shifts(folder, parameters)
         transistors, readings = {}, {}
         for channel in ("i", "q"):
-            transistors[channel] = iip2.read_channel(*shifts[channel], gains[channel], iip2.FLOOR_DBM)
+            transistors[channel] = iip2.read_channel(*shifts[channel], gains[channel], iip2.FLOOR_DBM, drifts[channel])
             through = iip2.read_channel(*modelled[channel], gains[channel], iip2.FLOOR_DBM)
             readings[channel] = iip2.through_model(transistors[channel], through)
+        singles = {(channel, level): iip2.single_level_dbm(shift, gains[channel], level)
+                   for channel in ("i", "q") for level, shift in zip(iip2.LEVELS_DBM, shifts[channel])}
     except (RuntimeError, raw.RawError, measure.MeasureError) as error:
         print(f"Error: mc_iip2 bench: {error}")
         return 1
@@ -129,31 +139,42 @@ def main():
     print(f"model_gain_i_db = {20 * math.log10(gains['i']):.4f}")
     print(f"model_gain_q_db = {20 * math.log10(gains['q']):.4f}")
     print(f"gain_db = {20 * math.log10(gains['i']):.4f}")
+    print(f"drift_limit_uv = {iip2.drift_limit(gains['i'], bar_dbm) * 1e6:.3f}")
     for channel, reading in readings.items():
         print(f"shift_{channel}_m35_uv = {reading.shifts[0] * 1e6:.3f}")
         print(f"shift_{channel}_m29_uv = {reading.shifts[1] * 1e6:.3f}")
+        for window, drift in zip(("reference", "m35", "m29"), reading.drifts):
+            print(f"drift_{channel}_{window}_uv = {drift * 1e6:.3f}")
+        print(f"settled_{channel} = {int(reading.settled(bar_dbm))}")
         print(f"slope_{channel}_db = {reading.slope_db:.3f}")
         print(f"a2_{channel} = {second[channel]:.6e}")
         print(f"model_shift_{channel}_m35_uv = {modelled[channel][0] * 1e6:.3f}")
         print(f"model_shift_{channel}_m29_uv = {modelled[channel][1] * 1e6:.3f}")
         print(f"iip2_{channel}_transistor_dbm = {transistors[channel].raw_dbm:.3f}")
+        for level in iip2.LEVELS_DBM:
+            print(f"iip2_{channel}_m{-level:g}_alone_dbm = {singles[channel, level]:.3f}")
         print(f"iip2_{channel}_raw_dbm = {reading.raw_dbm:.3f}")
         print(f"iip2_{channel}_dbm = {reading.dbm:.3f}")
+        if not reading.settled(bar_dbm):
+            print(f"note: channel {channel} has not settled: a window's dc part moves by more than "
+                  f"{iip2.drift_limit(reading.gain, bar_dbm) * 1e6:.2f} uV, so it fails every bar")
+        elif abs(reading.raw_dbm - bar_dbm) <= iip2.SLOPE_SPAN_DB and not reading.slope_ok:
+            print(f"note: channel {channel} reads within {iip2.SLOPE_SPAN_DB:g} dB of the bar and its shift grows "
+                  f"{reading.slope_db:.2f} dB, not {iip2.SLOPE_DB:g} +/- {iip2.SLOPE_TOLERANCE_DB:g} dB, so it fails the bar")
         if reading.bounded:
             print(f"note: channel {channel} reads within {iip2.FLOOR_MARGIN_DB:g} dB of the {iip2.FLOOR_DBM:g} dBm floor, "
                   f"so {reading.dbm:g} dBm is a lower bound")
-        elif not reading.slope_ok:
-            print(f"note: channel {channel} shift grows {reading.slope_db:.2f} dB, not {iip2.SLOPE_DB:g} +/- "
-                  f"{iip2.SLOPE_TOLERANCE_DB:g} dB, so it fails every bar")
     worse = iip2.worse(readings)
     print(f"iip2_dbm = {readings[worse].dbm:.3f}")
     print(f"iip2_raw_dbm = {min(reading.raw_dbm for reading in readings.values()):.3f}")
+    print(f"iip2_floor_dbm = {min(singles.values()):.3f}")
     for name, value in swing.items():
         print(f"{name} = {value:.3f}")
     print(f"iip2_ok = {int(all(reading.meets(bar_dbm) for reading in readings.values()))}")
     print(f"iip2_stretch_ok = {int(all(reading.meets(stretch_dbm) for reading in readings.values()))}")
-    if any(reading.bounded and not reading.meets(stretch_dbm) for reading in readings.values()):
-        print(f"note: iip2_stretch_ok is 0 because the {iip2.FLOOR_DBM:g} dBm floor can't resolve the {stretch_dbm:g} dBm bar")
+    if any(reading.bounded and reading.dbm < stretch_dbm + iip2.BOUND_CLEARANCE_DB for reading in readings.values()):
+        print(f"note: the {iip2.FLOOR_DBM:g} dBm floor can't resolve the {stretch_dbm:g} dBm stretch bar, "
+              f"so a bounded channel fails it")
     print(f"cpu_gain_s = {gain_cpu:.1f}")
     print(f"cpu_blocker_s = {blocker_cpu:.1f}")
     return 0

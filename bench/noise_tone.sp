@@ -20,7 +20,8 @@ clqn outqn 0 2p
 .include divider_start.inc
 
 .save v(rfp) v(rfn) v(outip) v(outin)
-* klu reads the same waveforms as the default sparse solver for about a fifth less CPU
+* klu: on the iip2 blocker deck it read the same window means as the default sparse solver
+* within 0.3 uV for 22 to 32% less cpu; this deck was not timed against the default
 .options klu
 .tran 20p 1.8u 0.79u
 

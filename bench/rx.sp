@@ -45,7 +45,8 @@ clqn outqn 0 2p
 
 .save v(rfp) v(rfn) v(outip) v(outin) v(outqp) v(outqn) i(vsupply)
 .save @r.xrx.rsupply_tca[i] @r.xrx.rsupply_div[i] @r.xrx.rsupply_core[i] @r.xrx.rsupply_bb[i] @r.xrx.rsupply_bias[i]
-* klu reads the same waveforms as the default sparse solver for about a fifth less CPU
+* klu: on the iip2 blocker deck it read the same window means as the default sparse solver
+* within 0.3 uV for 22 to 32% less cpu; this deck was not timed against the default
 .options klu
 .tran 20p 3u 0.99u
 

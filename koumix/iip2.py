@@ -13,12 +13,23 @@ BEAT_HZ = 20e6
 BLOCKER_HZ = LO_HZ + BEAT_HZ
 LEVELS_DBM = (-35.0, -29.0)
 ETA = 0.9
-# the project row iip2_floor holds the bench without mismatch to this reading. the schematic
-# read +82 dBm, but the extracted core reads about +65 dBm, which can't resolve the +45 dBm stretch
+# the project row iip2_floor holds the run without mismatch to this reading, taken from each
+# level's shift alone
 FLOOR_DBM = 55.0
-FLOOR_MARGIN_DB = 20.0
+# an error term of the floor's size moves a channel 14 dB under it by -2.3 to +1.7 dB, so a reading
+# above floor - 14 dB is unresolved and stands as that bound. a bound counts against a bar only
+# where it clears the bar by 6 dB
+FLOOR_MARGIN_DB = 14.0
+BOUND_CLEARANCE_DB = 6.0
 SLOPE_DB = 12.0
 SLOPE_TOLERANCE_DB = 1.0
+# a channel read within this distance of a bar must pass the slope check to meet it
+SLOPE_SPAN_DB = 10.0
+# a window is settled when its dc part moves by at most this share of the shift difference that a
+# channel at the bar shows between the levels; a tail of that size moves such a channel by 0.17 dB
+DRIFT_SHARE = 0.02
+# harmonics of the beat fitted in each window
+HARMONICS = 3
 
 
 @dataclass(frozen=True)
@@ -61,22 +72,34 @@ class Schedule:
 
 @dataclass(frozen=True)
 class Reading:
-    """One channel: the raw IIP2, what is reported, and whether the floor bounds it."""
+    """One channel: the raw IIP2, what is reported, and the checks that decide whether it meets a bar."""
 
     shifts: tuple
+    drifts: tuple
+    gain: float
     raw_dbm: float
     dbm: float
     bounded: bool
     slope_db: float
     slope_ok: bool
 
+    def settled(self, bar_dbm):
+        return max(abs(drift) for drift in self.drifts) <= drift_limit(self.gain, bar_dbm)
+
     def meets(self, bar_dbm):
+        if not self.settled(bar_dbm):
+            return False
+        if abs(self.raw_dbm - bar_dbm) <= SLOPE_SPAN_DB and not self.slope_ok:
+            return False
         if self.bounded:
-            return bar_dbm <= self.dbm
-        return self.slope_ok and self.dbm >= bar_dbm
+            return self.dbm >= bar_dbm + BOUND_CLEARANCE_DB
+        return self.dbm >= bar_dbm
 
 
-SCHEDULE = Schedule(reference=1.0e-6, window=100e-9, ramp=300e-9, settle=350e-9)
+# after 350 ns of settling the -29 dBm windows of failing samples still moved by 3 to 20%. runs
+# with 1 us of settling at tt moved by 1.7 uV across the window after 350 ns, 0.5 uV after 550 ns
+# and 0.3 uV after 750 ns, where the time-step pattern leaves about as much
+SCHEDULE = Schedule(reference=1.0e-6, window=100e-9, ramp=300e-9, settle=550e-9)
 
 
 def emf_amplitude(dbm, source_ohm=SOURCE_OHM):
@@ -98,11 +121,8 @@ def conversion_gain(gm_per_side, feedback_ohm, eta=ETA):
     return math.sqrt(2) / math.pi * gm_per_side * feedback_ohm * eta
 
 
-def window_mean(time, value, start, stop, period=1 / BEAT_HZ):
-    """Mean over [start, stop) of the waveform as the simulator left it, piecewise linear between its points.
-
-    The window must hold whole periods of the beat.
-    """
+def checked_window(time, value, start, stop, period=1 / BEAT_HZ):
+    """The run as arrays, once the window [start, stop) is known to hold whole beat periods inside it."""
     periods = (stop - start) / period
     if periods < 0.999 or abs(periods - round(periods)) > 1e-3:
         raise measure.MeasureError(f"window {start:g} to {stop:g} s holds {periods:.4f} beat periods, not a whole number")
@@ -115,6 +135,15 @@ def window_mean(time, value, start, stop, period=1 / BEAT_HZ):
     # a femtosecond of slack for window ends that are sums of floats
     if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
         raise measure.MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time >= start) & (time <= stop)
+    if not np.all(np.isfinite(value[inside])):
+        raise measure.MeasureError("waveform holds a value that is not finite")
+    return time, value
+
+
+def window_mean(time, value, start, stop, period=1 / BEAT_HZ):
+    """Mean over [start, stop) of the waveform as the simulator left it, piecewise linear between its points."""
+    time, value = checked_window(time, value, start, stop, period)
     inside = (time > start) & (time < stop)
     edges = np.interp([start, stop], time, value)
     points = np.concatenate(([start], time[inside], [stop]))
@@ -124,10 +153,52 @@ def window_mean(time, value, start, stop, period=1 / BEAT_HZ):
     return float(np.trapezoid(values, points) / (stop - start))
 
 
+def window_fit(time, value, start, stop, period=1 / BEAT_HZ, harmonics=HARMONICS, points=4000):
+    """DC level at the centre of [start, stop) and its change across the window, from a least-squares fit.
+
+    The fit holds a DC part with a linear drift, and each beat harmonic with an envelope that may
+    change linearly, on a uniform grid interpolated from the simulator's points. A plain mean over
+    whole periods takes in -dA / (2 pi N) of a beat whose amplitude changes by dA over N periods.
+    """
+    time, value = checked_window(time, value, start, stop, period)
+    grid = start + (np.arange(points) + 0.5) * (stop - start) / points
+    sampled = np.interp(grid, time, value)
+    across = (grid - (start + stop) / 2) / (stop - start)
+    columns = [np.ones_like(grid), across]
+    for harmonic in range(1, harmonics + 1):
+        phase = 2 * np.pi * harmonic * grid / period
+        for wave in (np.cos(phase), np.sin(phase)):
+            columns += [wave, across * wave]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), sampled, rcond=None)
+    return float(solution[0]), float(solution[1])
+
+
+def windows(time, value, schedule):
+    """The fitted level and drift of the reference window and of each level's window."""
+    return [window_fit(time, value, *window, 1 / schedule.beat) for window in schedule.windows]
+
+
 def shifts(time, value, schedule):
     """DC shift at the two blocker levels against the reference window."""
-    reference, first, second = (window_mean(time, value, *window, 1 / schedule.beat) for window in schedule.windows)
+    (reference, _), (first, _), (second, _) = windows(time, value, schedule)
     return first - reference, second - reference
+
+
+def drifts(time, value, schedule):
+    """How far the DC part moves across each window, reference first."""
+    return tuple(drift for _, drift in windows(time, value, schedule))
+
+
+def drift_limit(gain, bar_dbm, levels_dbm=LEVELS_DBM):
+    """The largest drift of a settled window: a share of the shift difference of a channel at the bar."""
+    amplitude1, amplitude2 = (emf_amplitude(level) for level in levels_dbm)
+    coefficient = gain / emf_amplitude(bar_dbm)
+    return DRIFT_SHARE * coefficient * (amplitude2**2 - amplitude1**2) / 2
+
+
+def single_level_dbm(shift, gain, level_dbm):
+    """IIP2 read from one level's shift alone, as if all of it were the second-order term."""
+    return iip2_dbm(gain, 2 * shift / emf_amplitude(level_dbm) ** 2)
 
 
 def second_order(shift1, shift2, amplitude1, amplitude2):
@@ -146,23 +217,23 @@ def iip2_dbm(gain, coefficient):
     return amplitude_dbm(gain / abs(coefficient))
 
 
-def read_channel(shift1, shift2, gain, floor_dbm, levels_dbm=LEVELS_DBM):
-    """The channel's IIP2, or the lower bound floor - 20 dB where it reads closer to the floor than that."""
-    for shift in (shift1, shift2):
+def read_channel(shift1, shift2, gain, floor_dbm, drifts=(0.0, 0.0, 0.0), levels_dbm=LEVELS_DBM):
+    """The channel's IIP2, or the lower bound floor - FLOOR_MARGIN_DB where the floor can't resolve it."""
+    for shift in (shift1, shift2, *drifts):
         if not math.isfinite(shift):
-            raise measure.MeasureError("a shift is not finite")
+            raise measure.MeasureError("a shift or drift is not finite")
+    if len(drifts) != 3:
+        raise measure.MeasureError("a channel needs the drift of three windows")
     amplitude1, amplitude2 = (emf_amplitude(level) for level in levels_dbm)
     raw_dbm = iip2_dbm(gain, second_order(shift1, shift2, amplitude1, amplitude2))
     if shift1 == 0 or shift2 == 0:
         slope = math.nan
     else:
         slope = 20 * math.log10(abs(shift2 / shift1))
+    slope_ok = shift1 * shift2 > 0 and abs(slope - SLOPE_DB) <= SLOPE_TOLERANCE_DB
     bound = floor_dbm - FLOOR_MARGIN_DB
-    if raw_dbm >= bound:
-        return Reading((shift1, shift2), raw_dbm, bound, True, slope, True)
-    same_sign = shift1 * shift2 > 0
-    slope_ok = same_sign and abs(slope - SLOPE_DB) <= SLOPE_TOLERANCE_DB
-    return Reading((shift1, shift2), raw_dbm, raw_dbm, False, slope, slope_ok)
+    bounded = raw_dbm >= bound
+    return Reading((shift1, shift2), tuple(drifts), gain, raw_dbm, bound if bounded else raw_dbm, bounded, slope, slope_ok)
 
 
 def coefficients(shifts_by_channel, levels_dbm=LEVELS_DBM):
@@ -172,13 +243,14 @@ def coefficients(shifts_by_channel, levels_dbm=LEVELS_DBM):
 
 
 def through_model(reading, model_reading):
-    """The figure that the model gives for a channel, under the transistors' floor and slope rules.
+    """The figure that the model gives for a channel, under the transistors' floor, slope and settling rules.
 
     The model's shifts follow the square law by construction, so whether a channel is bounded by
-    the floor or fails its slope check is decided on the transistors' own shifts.
+    the floor, fails its slope check or has not settled is decided on the transistors' own shifts.
     """
     dbm = reading.dbm if reading.bounded else model_reading.raw_dbm
-    return Reading(reading.shifts, model_reading.raw_dbm, dbm, reading.bounded, reading.slope_db, reading.slope_ok)
+    return Reading(reading.shifts, reading.drifts, reading.gain, model_reading.raw_dbm, dbm, reading.bounded,
+                   reading.slope_db, reading.slope_ok)
 
 
 def worse(readings):
@@ -188,11 +260,15 @@ def worse(readings):
     return min(readings, key=lambda name: (readings[name].dbm, name))
 
 
+def read_run_channel(time, value, schedule, gain, floor_dbm):
+    """One channel's reading from its differential output over the blocker schedule."""
+    found = windows(time, value, schedule)
+    (reference, _), (first, _), (second, _) = found
+    return read_channel(first - reference, second - reference, gain, floor_dbm, tuple(drift for _, drift in found))
+
+
 def read_run(plot, schedule, gain, floor_dbm):
     """Each channel's reading from a transient plot of the blocker bench."""
-    readings = {}
-    for channel in ("i", "q"):
-        value = plot[f"v(out{channel}p)"] - plot[f"v(out{channel}n)"]
-        shift1, shift2 = shifts(plot["time"], value, schedule)
-        readings[channel] = read_channel(shift1, shift2, gain, floor_dbm)
-    return readings
+    return {channel: read_run_channel(plot["time"], plot[f"v(out{channel}p)"] - plot[f"v(out{channel}n)"],
+                                      schedule, gain, floor_dbm)
+            for channel in ("i", "q")}

@@ -1,6 +1,8 @@
 """Tables for the documents, from the values.csv that a signoff run leaves behind."""
 
 import csv
+import json
+import math
 import subprocess
 import sys
 import tomllib
@@ -131,6 +133,14 @@ MC_COLUMNS = [
     ("mc_iip2", "iip2_dbm", "IIP2, worse channel (dBm)"),
     ("mc_iip2", "iip2_raw_dbm", "IIP2 as read, worse channel (dBm)"),
 ]
+# per-sample checks of the iip2 reading, shown beside the figures but not summarised
+MC_CHECKS = [
+    ("mc_iip2", "slope_i_db", "Slope, I (dB)"),
+    ("mc_iip2", "slope_q_db", "Slope, Q (dB)"),
+    ("mc_iip2", "settled_i", "Settled, I"),
+    ("mc_iip2", "settled_q", "Settled, Q"),
+    ("mc_iip2", "iip2_ok", "Meets the bar"),
+]
 
 
 def run_commit(folder):
@@ -153,10 +163,11 @@ def mismatch(folder, corner):
     rows = []
     for sample in samples:
         row = [str(sample)]
-        for bench, name, _ in MC_COLUMNS:
+        for bench, name, _ in MC_COLUMNS + MC_CHECKS:
             if name not in runs[bench][sample]:
                 raise TableError(f"sample {sample} of {bench} printed no {name}")
-            row.append(f"{runs[bench][sample][name]:.2f}")
+            value = runs[bench][sample][name]
+            row.append(("yes" if value else "no") if name.startswith(("settled", "iip2_ok")) else f"{value:.2f}")
         rows.append(row)
     title = f"Mismatch run at {corner}"
     lines = [
@@ -168,15 +179,17 @@ def mismatch(folder, corner):
         f"`make mc CORNER={corner}` on commit {run_commit(folder)}: {len(samples)} samples at 1.4 V through the",
         "mismatch benches mc_ir and mc_iip2, each figure through the compiled model. A channel",
         f"that reads within {iip2.FLOOR_MARGIN_DB:g} dB of the bench's {iip2.FLOOR_DBM:+g} dBm floor is given as the lower bound "
-        f"{iip2.FLOOR_DBM - iip2.FLOOR_MARGIN_DB:+g} dBm; the",
-        "last column is the worse channel as read, without that bound.",
+        f"{iip2.FLOOR_DBM - iip2.FLOOR_MARGIN_DB:+g} dBm, which counts only against a bar that it clears by",
+        f"{iip2.BOUND_CLEARANCE_DB:g} dB. A channel within {iip2.SLOPE_SPAN_DB:g} dB of the bar must grow by {iip2.SLOPE_DB:g} +/- "
+        f"{iip2.SLOPE_TOLERANCE_DB:g} dB between the levels, and a channel whose windows",
+        "have not settled fails. The fifth figure column is the worse channel as read, without the bound.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
         "",
         "   * - Sample",
     ]
-    lines += [f"     - {heading}" for _, _, heading in MC_COLUMNS]
+    lines += [f"     - {heading}" for _, _, heading in MC_COLUMNS + MC_CHECKS]
     for row in rows:
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {cell}" for cell in row[1:]]
@@ -187,16 +200,88 @@ def mismatch(folder, corner):
     return "\n".join(lines) + "\n"
 
 
+def sample_number(folder):
+    name = Path(folder).name
+    head, separator, number = name.rpartition("_sample_")
+    if not separator or not number.isdigit():
+        raise TableError(f"{folder}: not a mismatch sample's run folder")
+    return int(number)
+
+
+def agreement(shift_dbm, shift_slope_ok, tone_dbm, tone_slope_db):
+    """How the two readings of one channel compare: agree, miss, or not compared for want of square-law growth."""
+    tone_slope_ok = abs(tone_slope_db - iip2.SLOPE_DB) <= iip2.SLOPE_TOLERANCE_DB
+    if not (shift_slope_ok and tone_slope_ok):
+        return "not compared"
+    worst = max(abs(shift_dbm - value) for value in tone_dbm)
+    return "agree" if worst <= TWOTONE_AGREEMENT_DB else "miss"
+
+
+# the two readings of a channel that grows as the square of the level must agree this closely
+TWOTONE_AGREEMENT_DB = 1.0
+
+
+def twotone(record_path, title):
+    """An rst table of the DC-shift and two-tone readings of the same samples, side by side."""
+    record = json.loads(Path(record_path).read_text())
+    rows, misses = [], 0
+    for entry in record["samples"]:
+        folder = Path(entry["folder"])
+        sample = sample_number(folder)
+        shifts = entry["recorded"]
+        for channel in ("i", "q"):
+            levels = [entry["levels"][f"m{-level:g}"]["channels"][channel] for level in iip2.LEVELS_DBM]
+            tone_dbm = [level["iip2_dbm"] for level in levels]
+            tone_slope = 20 * math.log10(levels[1]["im2_uv"] / levels[0]["im2_uv"])
+            shift_dbm = shifts[f"iip2_{channel}_transistor_dbm"]
+            shift_slope = shifts[f"slope_{channel}_db"]
+            slope_ok = abs(shift_slope - iip2.SLOPE_DB) <= iip2.SLOPE_TOLERANCE_DB and \
+                shifts[f"shift_{channel}_m35_uv"] * shifts[f"shift_{channel}_m29_uv"] > 0
+            verdict = agreement(shift_dbm, slope_ok, tone_dbm, tone_slope)
+            misses += verdict == "miss"
+            rows.append([f"{sample} {channel.upper()}", f"{shifts[f'shift_{channel}_m35_uv']:.1f} / {shifts[f'shift_{channel}_m29_uv']:.1f}",
+                         f"{shift_slope:.2f}", f"{shift_dbm:+.2f}", f"{levels[0]['im2_uv']:.1f} / {levels[1]['im2_uv']:.1f}",
+                         f"{tone_slope:.2f}", f"{tone_dbm[0]:+.2f} / {tone_dbm[1]:+.2f}", verdict])
+    headings = ["Sample, channel", "DC shift at -35 / -29 dBm (uV)", "Slope (dB)", "IIP2 from the shifts (dBm)",
+                "IM2 at 1 MHz, -35 / -29 dBm a tone (uV)", "Slope (dB)", "Two-tone IIP2, -35 / -29 dBm (dBm)", "Comparison"]
+    lines = [
+        f".. generated by python3 -m koumix.tables twotone from the record {Path(record_path).name}; do not edit",
+        "",
+        title,
+        "=" * len(title),
+        "",
+        f"{record['generated_by']}. The DC-shift figures are the transistors' own, as the mismatch bench",
+        "read them before the model; the two-tone figures are read at 1 MHz from two equal tones at LO + 20 and",
+        f"LO + 21 MHz on the same draws. A channel whose IM2 or shift grows by {iip2.SLOPE_DB:g} +/- "
+        f"{iip2.SLOPE_TOLERANCE_DB:g} dB in both readings must",
+        f"agree within {TWOTONE_AGREEMENT_DB:g} dB at both levels; one that doesn't is a miss. Misses: {misses}.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        f"   * - {headings[0]}",
+    ]
+    lines += [f"     - {heading}" for heading in headings[1:]]
+    for row in rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
 def main(arguments):
     try:
         if len(arguments) == 4 and arguments[0] == "crossed":
             _, config, values, output = arguments
             text = crossed(config, values, "Crossed corners")
+        elif len(arguments) == 3 and arguments[0] == "twotone":
+            _, record, output = arguments
+            text = twotone(record, "Two-tone check at tt")
         elif len(arguments) == 4 and arguments[0] == "mc":
             _, folder, corner, output = arguments
             text = mismatch(folder, corner)
         else:
-            print("usage: python3 -m koumix.tables crossed CONFIG VALUES OUTPUT | mc FOLDER CORNER OUTPUT", file=sys.stderr)
+            print("usage: python3 -m koumix.tables crossed CONFIG VALUES OUTPUT | mc FOLDER CORNER OUTPUT | twotone RECORD OUTPUT",
+                  file=sys.stderr)
             return 2
     except (TableError, OSError, KeyError) as error:
         print(f"Error: tables: {error}", file=sys.stderr)

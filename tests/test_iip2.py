@@ -86,10 +86,19 @@ def test_channel_over_floor_sized_error_passes():
     shift1, shift2 = level_shifts(60.0)
     reading = iip2.read_channel(shift1 + error1, shift2 + error2, GAIN, FLOOR)
     assert reading.bounded
-    assert reading.dbm == FLOOR - 20
+    assert reading.dbm == FLOOR - iip2.FLOOR_MARGIN_DB
     assert reading.meets(35.0)
-    assert reading.meets(45.0)
-    assert not reading.meets(45.5)
+    assert reading.meets(FLOOR - iip2.FLOOR_MARGIN_DB - iip2.BOUND_CLEARANCE_DB)
+    assert not reading.meets(FLOOR - iip2.FLOOR_MARGIN_DB - iip2.BOUND_CLEARANCE_DB + 0.5)
+
+
+def test_bound_must_clear_the_bar_by_6_db():
+    shift1, shift2 = level_shifts(70.0)
+    reading = iip2.read_channel(shift1, shift2, GAIN, 55.0)
+    assert reading.bounded and reading.dbm == 41.0
+    assert reading.meets(35.0)
+    assert not reading.meets(35.5)
+    assert not reading.meets(45.0)
 
 
 def test_channel_far_under_the_floor_is_read_within_1_db():
@@ -130,8 +139,9 @@ def test_bar_edge_both_ways(sign):
     assert reading.meets(29.99)
     assert not reading.meets(30.01)
     quiet = iip2.read_channel(*level_shifts(50.0), GAIN, FLOOR)
-    assert quiet.meets(FLOOR - 20)
-    assert not quiet.meets(FLOOR - 20 + 0.01)
+    assert not quiet.bounded
+    assert quiet.meets(49.99)
+    assert not quiet.meets(50.01)
 
 
 def test_worse_channel_in_both_orders():
@@ -193,18 +203,26 @@ def biquad_run(blocker_phase, step_on=False):
 def test_ring_of_the_blocker_reads_correctly(phase):
     time, output, a2 = biquad_run(phase)
     shift1, shift2 = iip2.shifts(time, output, SCHEDULE)
-    assert shift1 == pytest.approx(14e-6, abs=8e-6)
-    assert shift2 == pytest.approx(14e-6 * (AMPLITUDES[1] / AMPLITUDES[0]) ** 2, abs=8e-6)
-    reading = iip2.read_channel(shift1, shift2, GAIN, 200.0)
-    assert reading.raw_dbm == pytest.approx(iip2.iip2_dbm(GAIN, a2), abs=0.1)
+    # the raised-cosine ramp's ring leaves up to 3 uV in both shifts alike, which a2 takes out
+    assert shift1 == pytest.approx(14e-6, abs=3e-6)
+    assert shift2 == pytest.approx(14e-6 * (AMPLITUDES[1] / AMPLITUDES[0]) ** 2, abs=3e-6)
+    reading = iip2.read_channel(shift1, shift2, GAIN, 200.0, iip2.drifts(time, output, SCHEDULE))
+    assert reading.raw_dbm == pytest.approx(iip2.iip2_dbm(GAIN, a2), abs=0.05)
+    assert reading.settled(35.0)
 
 
-def test_ring_without_the_ramp_swamps_the_shifts():
-    worst = 0.0
+def test_ring_without_the_ramp_is_refused_or_read_right():
+    worst, refused = 0.0, 0
     for phase in (0.0, 0.9, 2.1, 4.0):
-        time, output, _ = biquad_run(phase, step_on=True)
-        worst = max(worst, abs(iip2.shifts(time, output, SCHEDULE)[0] - 14e-6))
-    assert worst > 40e-6
+        time, output, a2 = biquad_run(phase, step_on=True)
+        shifts = iip2.shifts(time, output, SCHEDULE)
+        worst = max(worst, abs(shifts[0] - 14e-6))
+        reading = iip2.read_channel(*shifts, GAIN, 200.0, iip2.drifts(time, output, SCHEDULE))
+        if reading.settled(35.0):
+            assert reading.raw_dbm == pytest.approx(iip2.iip2_dbm(GAIN, a2), abs=0.3)
+        else:
+            refused += 1
+    assert worst > 10e-6 and refused
 
 
 def test_schedule_keeps_the_beat_phase():
@@ -221,8 +239,10 @@ def case_plot():
 def test_case_file_reads():
     readings = iip2.read_run(case_plot(), CASE_SCHEDULE, GAIN, FLOOR)
     assert readings["i"].dbm == pytest.approx(30.0, abs=0.01)
-    assert readings["q"].bounded and readings["q"].dbm == FLOOR - 20
+    assert not readings["q"].bounded and readings["q"].dbm == pytest.approx(50.0, abs=0.01)
     assert iip2.worse(readings) == "i"
+    coarse = iip2.read_run(case_plot(), CASE_SCHEDULE, GAIN, 60.0)
+    assert coarse["q"].bounded and coarse["q"].dbm == 60.0 - iip2.FLOOR_MARGIN_DB
 
 
 def test_missing_raw_fails(tmp_path):
@@ -286,3 +306,99 @@ def test_missing_or_unreadable_bar_fails(monkeypatch, text):
 def test_bar_is_read_from_the_environment(monkeypatch):
     monkeypatch.setenv("SIGNOFF_IIP2_STRETCH_DBM", "45")
     assert bench_module().bar("SIGNOFF_IIP2_STRETCH_DBM") == 45.0
+
+
+def settling_run(dbm, tail, tau=150e-9, step=0.05e-9):
+    """Shifts of a channel at dbm whose DC part still settles after each ramp, with tail times its step."""
+    shift1, shift2 = level_shifts(dbm)
+    time = np.arange(0, SCHEDULE.stop + step / 2, step)
+    value = np.zeros_like(time)
+    for rise, size in zip(SCHEDULE.rises, (shift1, shift2 - shift1)):
+        after = time - (rise + SCHEDULE.ramp)
+        value += np.where(after >= 0, size * (1 + tail * np.exp(-np.clip(after, 0, None) / tau)), 0.0)
+    value += 5e-3 * np.cos(2 * np.pi * iip2.BEAT_HZ * time + 0.4)
+    return time, value
+
+
+def old_reading(time, value, dbm=33.0):
+    means = [iip2.window_mean(time, value, *window) for window in SCHEDULE.windows]
+    return iip2.read_channel(means[1] - means[0], means[2] - means[0], GAIN, 55.0)
+
+
+def test_settling_shift_read_high_is_refused():
+    # a tail that the old window means read 1.8 dB high, as a failing sample's -29 dBm shift did
+    growth = 10 ** ((33.0 - old_reading(*settling_run(33.0, 1.0)).raw_dbm) / 20) - 1
+    tail = (10 ** (1.8 / 20) - 1) / growth
+    time, value = settling_run(33.0, tail)
+    assert old_reading(time, value).raw_dbm == pytest.approx(33.0 - 1.8, abs=0.05)
+    reading = iip2.read_run_channel(time, value, SCHEDULE, GAIN, 55.0)
+    settled_error = abs(reading.raw_dbm - 33.0)
+    assert not reading.settled(35.0) or settled_error <= 0.3
+    assert not reading.meets(33.0 - 1.8)
+
+
+def test_settled_channel_reads_its_drift_as_zero():
+    time, value = settling_run(33.0, 0.0)
+    reading = iip2.read_run_channel(time, value, SCHEDULE, GAIN, 55.0)
+    assert max(abs(drift) for drift in reading.drifts) < 0.05e-6
+    assert reading.raw_dbm == pytest.approx(33.0, abs=0.01)
+    assert reading.settled(35.0) and reading.settled(45.0)
+
+
+def test_drift_limit_scales_with_the_bar():
+    limit = iip2.drift_limit(GAIN, 35.0)
+    shift1, shift2 = level_shifts(35.0)
+    assert limit == pytest.approx(iip2.DRIFT_SHARE * (shift2 - shift1), rel=1e-9)
+    assert iip2.drift_limit(GAIN, 45.0) == pytest.approx(limit / 10 ** 0.5, rel=1e-9)
+
+
+def test_changing_beat_envelope_is_not_a_shift():
+    time = np.arange(0, 1e-6, 0.02e-9)
+    envelope = 5e-3 * (1 + 0.03 * (time - 0.3e-6) / 100e-9)
+    value = 7e-6 + envelope * np.sin(2 * np.pi * iip2.BEAT_HZ * time)
+    mean = iip2.window_mean(time, value, 0.3e-6, 0.4e-6)
+    level, drift = iip2.window_fit(time, value, 0.3e-6, 0.4e-6)
+    assert abs(mean - 7e-6) > 5e-6
+    assert level == pytest.approx(7e-6, abs=0.05e-6)
+    assert drift == pytest.approx(0.0, abs=0.05e-6)
+
+
+def test_raw_35_1_dbm_with_a_10_7_db_slope_fails_the_bar():
+    target = coefficient(35.1) * (AMPLITUDES[1] ** 2 - AMPLITUDES[0] ** 2) / 2
+    ratio = 10 ** (10.7 / 20)
+    shift1 = target / (ratio - 1)
+    reading = iip2.read_channel(shift1, ratio * shift1, GAIN, 55.0)
+    assert reading.raw_dbm == pytest.approx(35.1, abs=1e-6)
+    assert reading.slope_db == pytest.approx(10.7, abs=1e-6)
+    assert not reading.bounded
+    assert not reading.meets(35.0)
+
+
+def test_clean_channel_at_38_dbm_over_the_floor_error_passes():
+    # the run without mismatch showed a shift nearly the same at both levels; one that alone reads
+    # the floor's +55 dBm at -35 dBm is added to both
+    offset = coefficient(55.0) * AMPLITUDES[0] ** 2 / 2
+    shift1, shift2 = level_shifts(38.0)
+    reading = iip2.read_channel(shift1 + offset, shift2 + offset, GAIN, 55.0)
+    assert reading.raw_dbm == pytest.approx(38.0, abs=1e-6)
+    assert reading.slope_ok
+    assert reading.meets(35.0)
+    assert iip2.single_level_dbm(offset, GAIN, iip2.LEVELS_DBM[0]) == pytest.approx(55.0, abs=1e-6)
+
+
+def test_unsettled_channel_is_never_a_bound():
+    shift1, shift2 = level_shifts(70.0)
+    limit = iip2.drift_limit(GAIN, 35.0)
+    reading = iip2.read_channel(shift1, shift2, GAIN, 55.0, (0.0, 0.0, 1.5 * limit))
+    assert reading.bounded
+    assert not reading.meets(35.0)
+    assert iip2.read_channel(shift1, shift2, GAIN, 55.0, (0.0, 0.0, 0.5 * limit)).meets(35.0)
+
+
+def test_channel_near_a_bar_needs_its_slope():
+    shift1, shift2 = level_shifts(42.0)
+    skewed = iip2.read_channel(shift1, 2 * shift2, GAIN, 55.0)
+    assert not skewed.slope_ok
+    assert not skewed.meets(35.0)
+    far = iip2.read_channel(*level_shifts(47.0), GAIN, 55.0)
+    assert far.bounded and far.meets(35.0)

@@ -14,6 +14,8 @@ from koumix import datasheet, iip2, measure, raw, spice
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 GAIN = 31.6
+# the schedule that the synthetic run in tests/cases was written for
+CASE_SCHEDULE = iip2.Schedule(reference=1.0e-6, window=100e-9, ramp=300e-9, settle=350e-9)
 
 
 def bench_module():
@@ -298,7 +300,7 @@ def test_a_missing_gate_voltage_fails():
 
 def test_run_reads_known_a2(tmp_path):
     shutil.copy(CASES / "mechanisms_blocker.raw", tmp_path / "blocker.raw")
-    shifts, found = bench.read_run(tmp_path)
+    shifts, found = bench.read_run(tmp_path, CASE_SCHEDULE)
     assert found["i"] == pytest.approx(0.1, rel=1e-9)
     assert found["q"] == pytest.approx(-0.02, rel=1e-9)
     assert shifts["i"][1] / shifts["i"][0] == pytest.approx(10 ** 0.6, rel=1e-9)
@@ -306,12 +308,12 @@ def test_run_reads_known_a2(tmp_path):
 
 def test_a_missing_or_garbled_run_fails(tmp_path):
     with pytest.raises(raw.RawError):
-        bench.read_run(tmp_path)
+        bench.read_run(tmp_path, CASE_SCHEDULE)
     lines = (CASES / "mechanisms_blocker.raw").read_text().splitlines()
     lines[lines.index("Values:") + 3] = "\t4.2x06e-01"
     (tmp_path / "blocker.raw").write_text("\n".join(lines) + "\n")
     with pytest.raises(raw.RawError):
-        bench.read_run(tmp_path)
+        bench.read_run(tmp_path, CASE_SCHEDULE)
 
 
 def test_a_run_that_stops_early_fails(tmp_path):
@@ -321,7 +323,7 @@ def test_a_run_that_stops_early_fails(tmp_path):
     kept[kept.index("No. Points: 6")] = "No. Points: 5"
     (tmp_path / "blocker.raw").write_text("\n".join(kept) + "\n")
     with pytest.raises(measure.MeasureError, match="outside the run"):
-        bench.read_run(tmp_path)
+        bench.read_run(tmp_path, CASE_SCHEDULE)
 
 
 def test_a_failed_run_stops_the_others(tmp_path, monkeypatch):

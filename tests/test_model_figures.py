@@ -88,7 +88,12 @@ def test_the_model_keeps_the_transistors_floor_and_slope_rules():
 
     bounded = iip2.read_channel(*synthetic_shifts(70.0), GAIN, 80.0)
     combined = iip2.through_model(bounded, iip2.read_channel(*synthetic_shifts(71.0), GAIN, 80.0))
-    assert combined.bounded and combined.dbm == 60.0 and combined.raw_dbm == pytest.approx(71.0, abs=1e-6)
+    assert combined.bounded and combined.dbm == 80.0 - iip2.FLOOR_MARGIN_DB
+    assert combined.raw_dbm == pytest.approx(71.0, abs=1e-6)
+
+    unsettled = iip2.read_channel(*synthetic_shifts(70.0), GAIN, 80.0, (0.0, 0.0, 1e-3))
+    combined = iip2.through_model(unsettled, iip2.read_channel(*synthetic_shifts(71.0), GAIN, 80.0))
+    assert combined.drifts == (0.0, 0.0, 1e-3) and not combined.meets(35.0)
 
 
 def test_missing_model_fails(tmp_path):

@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from koumix import tables
@@ -59,6 +61,9 @@ def test_garbled_and_missing_values_fail(tmp_path):
         tables.read_values(values)
 
 
+CHECKS = "slope_i_db = 12.1\nslope_q_db = 11.9\nsettled_i = 1\nsettled_q = 0\niip2_ok = 0\n"
+
+
 def mismatch_folder(folder, image, iip2):
     for bench, values in (("mc_ir", image), ("mc_iip2", iip2)):
         for sample, lines in values.items():
@@ -71,11 +76,12 @@ def mismatch_folder(folder, image, iip2):
 def test_mismatch_table_and_spread(tmp_path):
     image = {sample: f"ir_db = {30 + sample}\nir_ok = 1\n" for sample in range(1, 11)}
     iip2 = {sample: f"iip2_i_dbm = {40 + sample}\niip2_q_dbm = {60 - sample}\niip2_dbm = {min(40 + sample, 60 - sample)}\n"
-            f"iip2_raw_dbm = {min(40 + sample, 70 - sample)}\n" for sample in range(1, 11)}
+            f"iip2_raw_dbm = {min(40 + sample, 70 - sample)}\n{CHECKS}" for sample in range(1, 11)}
     text = tables.mismatch(mismatch_folder(tmp_path, image, iip2), "tt")
     rows = [line.strip() for line in text.splitlines()]
     first = rows.index("* - 1")
-    assert rows[first + 1:first + 6] == ["- 31.00", "- 41.00", "- 59.00", "- 41.00", "- 41.00"]
+    assert rows[first + 1:first + 11] == ["- 31.00", "- 41.00", "- 59.00", "- 41.00", "- 41.00",
+                                          "- 12.10", "- 11.90", "- yes", "- no", "- no"]
     spread = rows.index("* - Image rejection (dB)", first)
     assert rows[spread + 1:spread + 3] == ["- 35.50", "- 31.90"]
 
@@ -97,10 +103,43 @@ def test_mismatch_fails_on_a_garbled_or_missing_figure(tmp_path):
 
 def test_mismatch_names_the_commit_written_before_the_run(tmp_path):
     image = {1: "ir_db = 30\n"}
-    iip2 = {1: "iip2_i_dbm = 40\niip2_q_dbm = 40\niip2_dbm = 40\niip2_raw_dbm = 40\n"}
+    iip2 = {1: f"iip2_i_dbm = 40\niip2_q_dbm = 40\niip2_dbm = 40\niip2_raw_dbm = 40\n{CHECKS}"}
     folder = mismatch_folder(tmp_path / "mc_tt", image, iip2)
     (tmp_path / "mc_tt.commit").write_text("abc1234\n")
     assert "on commit abc1234:" in tables.mismatch(folder, "tt")
     (tmp_path / "mc_tt.commit").write_text("")
     with pytest.raises(tables.TableError, match="unknown"):
         tables.mismatch(folder, "tt")
+
+
+def twotone_entry(sample, shift_dbm, shift_slope, tone_dbm, tone_slope):
+    recorded = {}
+    levels = {"m35": {"channels": {}}, "m29": {"channels": {}}}
+    for channel in ("i", "q"):
+        recorded.update({f"shift_{channel}_m35_uv": 80.0, f"shift_{channel}_m29_uv": 80.0 * 10 ** (shift_slope / 20),
+                         f"slope_{channel}_db": shift_slope, f"iip2_{channel}_transistor_dbm": shift_dbm})
+        levels["m35"]["channels"][channel] = {"im2_uv": 150.0, "iip2_dbm": tone_dbm}
+        levels["m29"]["channels"][channel] = {"im2_uv": 150.0 * 10 ** (tone_slope / 20), "iip2_dbm": tone_dbm}
+    return {"folder": f"/runs/tt_vdd_1.4_sample_{sample}", "recorded": recorded, "levels": levels}
+
+
+def test_twotone_table_marks_agreement_and_misses(tmp_path):
+    record = {"generated_by": "bench/iip2_twotone.py on commit abc1234", "failures": [],
+              "samples": [twotone_entry(1, 36.0, 12.2, 36.7, 11.8), twotone_entry(4, 36.0, 12.2, 37.5, 12.1),
+                          twotone_entry(19, 36.0, 10.7, 33.4, 12.4)]}
+    path = tmp_path / "twotone.json"
+    path.write_text(json.dumps(record))
+    text = tables.twotone(path, "Two-tone check at tt")
+    rows = [line.strip() for line in text.splitlines()]
+    verdicts = [rows[index + 7] for index, row in enumerate(rows) if row.startswith("* - ") and row[4:5].isdigit()]
+    assert verdicts == ["- agree", "- agree", "- miss", "- miss", "- not compared", "- not compared"]
+    assert "Misses: 2." in text
+
+
+def test_twotone_table_needs_a_sample_folder(tmp_path):
+    entry = twotone_entry(1, 36.0, 12.0, 36.0, 12.0)
+    entry["folder"] = "/runs/tt_vdd_1.4"
+    path = tmp_path / "twotone.json"
+    path.write_text(json.dumps({"generated_by": "x", "samples": [entry]}))
+    with pytest.raises(tables.TableError, match="not a mismatch sample"):
+        tables.twotone(path, "Two-tone check at tt")
