@@ -197,3 +197,48 @@ Third review
      - Every m = N on a kit device or passive also carries mult = N.
      - bench/array_mismatch.sp: 4.05 mV of gate-voltage spread with m alone, 0.90 mV with mult
        (Design failures, Array mismatch drawn once for the whole array).
+
+Fourth review
+-------------
+
+The landing that brought the model was reviewed from a clean clone of its last commit, from its
+per-sample logs, and from a two-tone IIP2 test on the same mismatch draws.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The IIP2 bench gave every channel within 20 dB of its +55 dBm floor constant as +35 dBm, the
+       bar itself, without the slope check, so sample 4 (Q) passed at a raw +35.14 dBm with a 10.7 dB
+       slope where a two-tone test read +33.4 dBm.
+     - the locked IIP2 row is met by a reading rule
+     - The slope check on every channel within 10 dB of a bar, a lower bound only where it clears the
+       bar by 6 dB, the floor from single-level readings of the run without mismatch, and a two-tone
+       cross-check in `make mc` at tt (Design failures, IIP2 bound at the bar).
+     - tests/test_iip2.py (test_raw_35_1_dbm_with_a_10_7_db_slope_fails_the_bar,
+       test_clean_channel_at_38_dbm_over_the_floor_error_passes, test_bound_must_clear_the_bar_by_6_db,
+       test_channel_near_a_bar_needs_its_slope) and the table Two-tone check at tt.
+   * - 21
+     - The shift at the bar is about 79 uV at the outputs, not 2.5 mV, and the failing samples'
+       -29 dBm shifts still moved by 3 to 20% across their windows after 350 ns, while the 5 mV beat
+       left its envelope's slope in the window means.
+     - costs the IIP2 row its margin
+     - Each window fitted with its drift and the beat's changing envelope, the drift bounded, 550 ns
+       of settling and a 10 ps step cap (Design failures, Blocker shifts read before they settled;
+       DC error at the blocker bench's step cap).
+     - The IIP2 bench prints each window's drift and whether each channel settled;
+       tests/test_iip2.py (test_settling_shift_read_high_is_refused,
+       test_changing_beat_envelope_is_not_a_shift, test_unsettled_channel_is_never_a_bound).
+   * - 22
+     - The lo bench held the RF and baseband nodes and the threshold replica at 0.45 V at every
+       corner, where VCM is 0.42 V at ss and 0.48 V at ff.
+     - costs the gap row's accuracy
+     - The bench's terminations and replica source sit at 0.3 vdd (Design failures, LO bench at a
+       fixed common mode).
+     - The lo bench at ss and ff, in CI.

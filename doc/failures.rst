@@ -424,3 +424,65 @@ resolves only about +50 dBm, and the floor row's +69.0 dBm is one lucky reading.
 figures above are differences of steps far over that noise. The mismatch readings above about
 +45 dBm, the floor row and the stretch row can't be trusted until the bench reads settled shifts
 (iip2_reading in signoff/pending).
+
+IIP2 bound at the bar
+---------------------
+
+The first reading rule of the IIP2 bench gave every channel that read within 20 dB of its +55 dBm
+floor constant as the lower bound +35 dBm, which is the bar itself, and skipped the slope check
+there. Sample 4 (Q) passed that way at a raw +35.14 dBm with a shift that grew 10.7 dB between the
+two levels, where a two-tone test of the same draw read +33.35 and +32.9 dBm and its -35 dBm shift
+alone read +33.4 dBm. With the slope check on every channel within 10 dB of the bar, the clean-clone
+CI of commit f9a339b would have read 11 of 20 samples instead of 19. A channel within 10 dB of a bar
+now meets it only with a slope of 12 +/- 1 dB, a channel within 14 dB of the floor is the bound
++41 dBm and counts only against a bar that it clears by 6 dB, and the floor row holds the run
+without mismatch to its lowest reading from one level's shift alone. With that reading, the windows
+below and the circuit of the third attempt (IIP2 with mismatch), `make mc CORNER=tt` on commit
+bb93073 read 12 of 20 samples at +35 dBm, so the row is missed again. The three attempts above were
+judged by the earlier reading, and the attempts at the cause start again from this figure.
+
+Blocker shifts read before they settled
+---------------------------------------
+
+The plan put the shift of a channel at the +35 dBm bar at 2.5 mV at the outputs; it is 79 uV at
+-35 dBm and 316 uV at -29 dBm, so an error of 8 uV in the first is 1 dB. After 350 ns of settling
+the failing samples' -29 dBm shifts still moved by 3 to 20% across their 50 ns means, and a mean
+over whole beat periods takes in -dA / (2 pi N) of a beat whose amplitude changes by dA over N
+periods, about 12 uV for 150 uV over two periods of the 5 mV beat. Runs of the blocker deck with
+1 us of settling after each step (at tt and 1.4 V without mismatch and on two draws other than the
+CI's samples, one ngspice thread each) moved by
+at most 1.7 uV across a 100 ns window after 350 ns, 0.5 uV after 550 ns and 0.3 uV after 750 ns.
+Each window is now read by a least-squares fit of its DC level with a linear drift and of the beat's
+first three harmonics with envelopes that may change linearly. The drift of every window is
+printed, and a channel whose window moves by more than 2% of the shift difference of a channel at
+the bar (4.7 uV at tt) fails every bar and is never a bound. The settling is 550 ns, which costs
+0.4 us of transient a sample.
+
+DC error at the blocker bench's step cap
+----------------------------------------
+
+With the window fits and 650 ns of settling, the run without mismatch still read 12.8 uV (I) at
+-35 dBm and 17.3 uV at -29 dBm, a shift that does not grow with the level and that alone reads
++50.7 dBm, under the floor row's +55 dBm. The bench's transient ran with tstep = 20 ps, which
+ngspice also takes as its largest step, and most steps sat at that cap. The same deck read 0.9 and
+-1.1 uV at reltol = 1e-4, for 2.5 times the CPU, so the error was the integration's and not the
+circuit's. At the cap it is larger
+where the signal is: sample 19 of the CI's draws read 412.2 uV (Q) at -29 dBm against 359.9 uV with
+a 10 ps cap, +32.5 against +34.1 dBm, where the two-tone test of the review read +33.7 and
++33.9 dBm. reltol = 2e-4 and 5e-4 left the steps to the truncation error instead, and their window
+means wandered by 5 to 13 uV from one 100 ns window to the next. The bench now caps the step at
+10 ps with reltol = 1e-3 and trtol = 1. In the runs with 650 ns of settling the run without
+mismatch read 0.64 and 0.95 uV (I) and 0.03 and 0.04 uV (Q), +76.7 dBm from one level alone, for
+1380 CPU s a sample against 840 s at the 20 ps cap. The floor row's earlier +69.0 dBm was the
+difference of two shifts that carried this error. These runs were made by hand from signoff's run
+folders of the circuit as it stands, with signoff's ngspice start-up file, one thread each.
+
+LO bench at a fixed common mode
+-------------------------------
+
+The lo bench held the RF and baseband nodes and the source of the threshold replica at 0.45 V at
+every corner, while VCM is 0.3 vdd, 0.42 V at ss and 0.48 V at ff, so the gaps between the LO phases
+were read 30 mV off the switches' real source voltage at both extremes. With the corner's VCM
+(signoff sim of lo at ss and at ff on the working tree that became commit bb93073) the gaps read
+119.5 to 125.7 ps at ss against 127 to 133 ps, and 11.0 to 12.8 ps at ff against 5.6 to 7.5 ps;
+the edges, the divider and the LO timing's image rejection read as before.

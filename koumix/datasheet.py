@@ -25,11 +25,13 @@ CROSSED = ROOT / "crossed" / "koumix_crossed.toml"
 LAYOUT = ROOT / "doc" / "koumix_core_layout.png"
 CORNERS = ("tt", "ss", "ff")
 # the 20 mismatch samples at tt are CI's own, from the whole signoff run; make mc records the others
-MISMATCH = {"tt": "signoff_koumix.json", "ss": "mc_ss.json", "ff": "mc_ff.json"}
+MISMATCH = {"tt": "mc_tt.json", "ss": "mc_ss.json", "ff": "mc_ff.json"}
 SPOT_HZ = 1e6
 TOLERANCE = 0.02
 
 MODEL_SOURCES = {"mc_ir": "model", "mc_iip2": "model", "model": "model against the extracted core"}
+# figures of the model benches that are read on the transistors alone
+TRANSISTOR_FIGURES = {"mc_iip2.iip2_floor_dbm": "extracted core"}
 NOISE_PARTS = [
     ("tca", "transconductor"),
     ("core", "switches and gating"),
@@ -198,7 +200,7 @@ def load_all(folder):
              "crossed": records.load(folder / "crossed.json")}
     for corner in CORNERS:
         name = MISMATCH[corner]
-        found[f"mc_{corner}"] = found["signoff"] if name == "signoff_koumix.json" else records.load(folder / name)
+        found[f"mc_{corner}"] = records.load(folder / name)
         found[f"mc_ir100_{corner}"] = records.load(folder / f"mc_ir100_{corner}.json")
     found["sweeps"], found["sweep_points"] = sweeps(folder / "model_sweeps.json")
     found["mechanisms"] = mechanisms(folder / "iip2_mechanisms.json")
@@ -357,7 +359,8 @@ def row_table(setup, data, origin):
         runs_at = row_corners(setup, spec)
         label = spec["about"] + (" (stretch)" if spec.get("stretch") else "")
         cells = [row_cell(data, spec, corner) if corner in runs_at else "" for corner in corners]
-        rows.append([label, limit_text(spec), *cells, source(setup, spec["figure"].split(".")[0])])
+        origin_text = TRANSISTOR_FIGURES.get(spec["figure"]) or source(setup, spec["figure"].split(".")[0])
+        rows.append([label, limit_text(spec), *cells, origin_text])
     return ["Row", "Limit", *corners, "From"], rows
 
 
@@ -527,11 +530,15 @@ def corner_table(setup):
     return table(["Corner", "Transistors", "Supply", "Temperature", "Passives"], rows)
 
 
-def results_section(setup, data):
+def results_section(setup, data, iip2_data):
+    """The rows' table, with the IIP2 bench's rows from iip2_data, the mismatch run that read them last."""
+    merged = dict(data, runs=[run for run in data["runs"] if run["bench"] != "mc_iip2"] +
+                  [run for run in iip2_data["runs"] if run["bench"] == "mc_iip2"])
     lines = [
         *heading("Results"),
         *paragraph(
-            f"Every figure in these tables comes from {run_name(data)}. Each cell gives the worst value of the",
+            f"Every figure in these tables comes from {run_name(data)}, except the rows of the IIP2 bench (mc_iip2),",
+            f"which come from {run_name(iip2_data)}. Each cell gives the worst value of the",
             "row at that corner, the one closest to its limit, and a share of mismatch samples is given as the",
             "count of samples that the bench flagged at the bar. The last column names what was simulated: the",
             "mixer core as extracted from its layout with the other blocks as schematics (extracted core), a",
@@ -540,9 +547,9 @@ def results_section(setup, data):
         "Rows of the specification:",
         "",
     ]
-    header, rows = row_table(setup, data, "specification")
+    header, rows = row_table(setup, merged, "specification")
     lines += table(header, rows)
-    header, rows = row_table(setup, data, "project")
+    header, rows = row_table(setup, merged, "project")
     if rows:
         lines += ["Rows of the project:", "", *table(header, rows)]
     return lines
@@ -756,10 +763,12 @@ def mismatch_section(setup, mc, ir100, plots):
             "The mismatch benches run each sample at 1.4 V and hold it to the bars of the specification's",
             f"mismatch rows ({iip2_bar:+g} dBm for IIP2, {ir_bar:g} dB for image rejection). Each bench takes the",
             "sample's terms from short transistor runs and reads its figure through the model. The IIP2 bench",
-            "reports a channel that reads within 20 dB of its floor constant as a lower bound at the bar itself,",
-            "without checking that its DC shift grows as the square of the blocker level, so the figure as read,",
-            "before that bound, is given beside it, and the histogram shows that. The column At the bar counts",
-            "the samples that the bench passes, which rests on the bound. The figures come from",
+            "fits each window with its drift and fails a channel that has not settled, checks that a channel within",
+            "10 dB of a bar grows as the square of the blocker level, and gives a channel that its floor can't",
+            "resolve as a lower bound, which counts only against a bar that it clears by 6 dB. The figure as",
+            "read, before that bound, is given beside it, and the histogram shows that. The samples at ss and ff",
+            "were read by the earlier bench, which reported a channel within 20 dB of its floor as the bar itself",
+            "without its slope check and read the windows at a 20 ps step cap. The figures come from",
             f"{run_names(mc[corner] for corner in CORNERS)} (mc_ir and mc_iip2), and from",
             f"{run_names(ir100[corner] for corner in CORNERS)} (mc_ir alone)."),
         *table(["Figure", "Samples", "Median", "10th percentile", "Lowest", "At the bar"], rows),
@@ -923,7 +932,7 @@ def layout_section(output):
 
 def record_lines(records_folder, loaded):
     names = [("signoff_koumix.json", loaded["signoff"])]
-    names += [(MISMATCH[corner], loaded[f"mc_{corner}"]) for corner in CORNERS if MISMATCH[corner] != "signoff_koumix.json"]
+    names += [(MISMATCH[corner], loaded[f"mc_{corner}"]) for corner in CORNERS]
     names += [(f"mc_ir100_{corner}.json", loaded[f"mc_ir100_{corner}"]) for corner in CORNERS]
     names += [("crossed.json", loaded["crossed"]), ("model_sweeps.json", loaded["sweeps"])]
     names.append(("iip2_mechanisms.json", loaded["mechanisms"]))
@@ -1003,7 +1012,7 @@ def build(records_folder, output, config=CONFIG, crossed=CROSSED):
     lines = record_lines(records_folder, loaded)
     lines += design_section()
     lines += interface_section(setup)
-    lines += results_section(setup, loaded["signoff"])
+    lines += results_section(setup, loaded["signoff"], loaded["mc_tt"])
     lines += gain_section(loaded["signoff"], plots)
     lines += model_section(loaded["signoff"])
     lines += noise_section(loaded["signoff"], mc, plots)

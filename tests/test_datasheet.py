@@ -102,7 +102,7 @@ def test_sections_read_the_right_figures(folder, tmp_path):
     assert cells(text, "LO phase")[:2] == [f"{phase:.3f} deg", f"{datasheet.image_term_db(phase_deg=phase):.1f}"]
     assert cells(text, "quadrature gain of the LO")[:2] == [f"{gain:.3f} dB", f"{datasheet.image_term_db(gain_db=gain):.1f}"]
 
-    mc = records.load(folder / "signoff_koumix.json")
+    mc = records.load(folder / "mc_tt.json")
     a2 = [abs(figures["a2_q"]) for figures in records.samples(mc, "mc_iip2", "tt").values()]
     gain_db = records.samples(mc, "mc_iip2", "tt")[1]["model_gain_i_db"]
     rows = [line.strip() for line in text.splitlines()]

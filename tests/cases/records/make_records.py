@@ -131,8 +131,9 @@ def main():
     for corner in CORNERS:
         samples = [ir_sample(generator, corner, sample) for sample in range(1, 21)]
         samples += [iip2_sample(generator, corner, sample) for sample in range(1, 21)]
-        if corner != "tt":
-            write(f"mc_{corner}.json", record(f"make mc CORNER={corner} (synthetic)", samples))
+        if corner == "tt":
+            samples.append(floor)
+        write(f"mc_{corner}.json", record(f"make mc CORNER={corner} (synthetic)", samples))
         samples = [ir_sample(generator, corner, sample) for sample in range(1, 101)]
         write(f"mc_ir100_{corner}.json", record(f"make mc CORNER={corner}, mc_ir with 100 samples (synthetic)", samples))
 

@@ -41,46 +41,57 @@ of the five cells are schematics.
 | Op-amp phase margin, 4 op-amps, differential and common mode | 45 deg at least | 70.7 deg | tt | extracted core | CI f9a339b |
 | Bias start-up after a supply ramp from zero | 10 us at most | 2.14 us | ss | extracted core | CI f9a339b |
 | Image rejection with mismatch, 20 samples at tt and 1.4 V | 90% of samples at 28 dB | 100% (31.6 dB lowest, 39.5 dB median) | tt | model | CI f9a339b |
-| Uncalibrated IIP2 with mismatch, 20 samples at tt and 1.4 V | 90% of samples at +35 dBm (+45 dBm stretch) | 95%, 19 of 20 (sample 19, Q, +32.4 dBm); stretch not met | tt | model | CI f9a339b |
+| Uncalibrated IIP2 with mismatch, 20 samples at tt and 1.4 V | 90% of samples at +35 dBm (+45 dBm stretch) | 60%, 12 of 20 (+32.7 dBm lowest, sample 4, Q); stretch not met | tt | model | make mc at tt on bb93073 |
 | Model agreement in conversion gain at 1 MHz | 0.5 dB at most | 0.15 dB (0.12 dB at tt, 0.09 dB at ff) | ss | model against extracted core | CI f9a339b |
 
-The IIP2 row is met at the typical corner with the third of three recorded attempts (Design
-failures, IIP2 with mismatch), but the reading behind it is weak. Sample 19 misses in its Q channel
-(+32.4 dBm), and the bench reports every other channel at +35 dBm: a channel that reads within
-20 dB of the bench's +55 dBm floor constant is given as that lower bound, which is the bar itself,
-and its slope is not checked. As read, before that bound, the worse channels lie between +35.4 dBm
-(sample 4, Q, whose shift grows 10.7 dB between the two levels instead of 12 dB) and +62.8 dBm,
-with a median of +44.0 dBm, and in 27 of the 40 channels the shift's growth lies more than 1 dB
-from 12 dB. With the slope check on every channel that reads within 10 dB of the bar, the same
-readings would give 11 of 20, so the row's margin is not shown, and the reading stands in
-signoff/pending. The stretch row (+45 dBm) reads 0 for the same bound. Each sample's figure is now read
-through the compiled model with the corner's gain (29.85 dB at tt and 1.4 V, from the model's
-measured eta of 0.929 in place of the plan's 0.9), which puts every reading about 0.25 dB above the
-figures of the previous CI on the same draws.
+The IIP2 row is not met. The bench now reads each window by a fit of its DC level with its drift,
+waits 550 ns after each step, caps the transient's step at 10 ps, and judges a channel within 10 dB
+of a bar by its slope as well (Design failures, IIP2 bound at the bar, Blocker
+shifts read before they settled, DC error at the blocker bench's step cap). `make mc CORNER=tt` on
+commit bb93073 read 12 of 20 samples at +35 dBm. Samples 4 (Q, +32.7 dBm) and 19 (Q, +34.1 dBm)
+read under the bar. Samples 1 (I, +43.2 dBm), 3 (I, +39.8 dBm), 8 (Q, +44.5 dBm), 9 (Q, +42.7 dBm),
+10 (I, +40.2 dBm) and 11 (I, +35.7 dBm) read over it, but their shifts grow by 9.3 to 10.9 dB
+between the two levels instead of 12 dB, so they fail it. Those seven passed under the earlier
+reading in the CI of commit f9a339b, and sample 19 failed in both. Sample 1 moved most, from
++37.0 dBm to +43.2 dBm (I), because at the 20 ps step cap its -29 dBm shift had read -226.1 uV,
+against -137.0 uV now. Over the 20 samples the worse channel as read has a median of +45.0 dBm and
+a 10th percentile of +35.5 dBm.
+Every window settled, moving by 2.7 uV at most against the bound of 4.7 uV, and the run without
+mismatch reads +77.0 dBm from one level's shift alone. The stretch row (+45 dBm) reads 0, because a
+channel that the +55 dBm floor constant can't resolve is the bound +41 dBm, which doesn't clear
++45 dBm by 6 dB. The koumix:spec:iip2_model row stands in signoff/pending until the circuit is
+mended at its cause.
+
+The two-tone bench reads the same draws with two tones at LO + 20 and LO + 21 MHz and the IM2 at
+1 MHz (table Two-tone check at tt, from `make mc CORNER=tt` on commit bb93073, where the uncommitted
+changes were documents, tests and the datasheet's generator). On the three channels whose readings
+both grow 12 +/- 1 dB between the levels (samples 1, 4 and 19, Q) the two methods agree within
+0.4 dB: +44.7 against +44.4 and +44.6 dBm, +32.7 against +32.4 and +32.9 dBm, +34.1 against +33.8
+and +34.0 dBm. The other three channels fail the slope check in one reading or both, and they read
+within 1.3 dB all the same. Sample 1 (I) is the plain case: its DC shifts grow 9.35 dB, while its
+IM2 grows 11.36 dB, and the two read +43.2 and +42.7 to +43.3 dBm. Its shifts fit a square law of
+-30.2 uV at -35 dBm plus a term of -16.5 uV that does not grow with the level, which the run
+without mismatch does not show (0.6 uV). So part of the slope misses at tt may come from such a DC
+term rather than from the IM2 itself, which is to be read with a third level before the circuit is
+changed for it; the second-order figure is the same in both methods.
 
 Single mismatches planted one at a time in the receiver without mismatch (`make mechanisms`, record
-under doc/records) put op-amp 1's input offset at one sigma at +59.4 dBm (I channel) and +57.9 dBm
-(Q channel), and one switch's threshold at +66.2 dBm (I quad) and +67.9 dBm (Q quad), far over the
-samples' readings. The same runs show that one reading of the blocker bench moves with the
-time-step pattern alone by as much a2 as a channel at +46 dBm holds: the circuit without mismatch
-read +69.0 dBm (I) once, and +46.3 dBm with a 10 uV offset that can't matter (Design failures, IIP2 mechanisms under
-the bench's noise). So the floor row, the stretch row and every reading above about +45 dBm rest
-on a bench that doesn't resolve them, and what sets the samples' a2 is not found yet.
+under doc/records, made with the earlier 350 ns schedule and 20 ps step cap) put op-amp 1's input
+offset at one sigma at +59.4 dBm (I channel) and +57.9 dBm (Q channel), and one switch's threshold
+at +66.2 dBm (I quad) and +67.9 dBm (Q quad), far over the samples' readings, so what sets the
+samples' a2 is not found yet.
 
 `make mc CORNER=ss` (commit cc1d6cc, table under Mismatch run at ss) read 17 of 20 samples at
-+35 dBm at ss with the same bound. The misses are samples 4 (Q, +28.8 dBm), 11 (I +34.0 and Q
-+33.9 dBm) and 19 (Q, +31.8 dBm); as read, the worse channels have a median of +41.8 dBm and a 10th
-percentile of +33.7 dBm, and the floor without mismatch reads +89.7 dBm. Image rejection with
-mismatch holds in 20 of 20 samples (28.5 dB lowest, 36.3 dB median), and in 97 of 100 with
-`make mc-ir100 CORNER=ss` (23.7 dB lowest, 29.9 dB at the 10th percentile). `make mc CORNER=ff`
-(Mismatch run at ff) read 17 of 20 at +35 dBm, the misses being samples 4 (Q, +33.8 dBm), 11 (I,
-+34.8 dBm) and 19 (Q, +32.1 dBm), with the worse channels as read at a median of +42.7 dBm and a
-10th percentile of +34.7 dBm, and image rejection in 20 of 20 (34.1 dB lowest) and in 100 of 100 (29.0 dB lowest). At tt
-the 100 samples of image rejection read 98 of 100 at 28 dB (26.6 dB lowest, 33.3 dB at the 10th
-percentile), and their first 20 equal the CI's to the digit. The records of make mc at ff and of
-make mc-ir100 name their commit "with uncommitted changes": in each the only change was a table under
-doc/ that the target run before it had rewritten, which the record targets now leave out of that
-test. No row judges either corner.
++35 dBm at ss with the earlier reading, which reported a channel within 20 dB of its floor as the
+bar itself. The misses were samples 4 (Q, +28.8 dBm), 11 (I +34.0 and Q +33.9 dBm) and 19 (Q,
++31.8 dBm). Image rejection with mismatch holds in 20 of 20 samples (28.5 dB lowest, 36.3 dB
+median), and in 97 of 100 with `make mc-ir100 CORNER=ss` (23.7 dB lowest, 29.9 dB at the 10th
+percentile). `make mc CORNER=ff` (Mismatch run at ff) read 17 of 20 at +35 dBm with the earlier
+reading, and image rejection in 20 of 20 (34.1 dB lowest) and in 100 of 100 (29.0 dB lowest). Neither
+corner has been read again with the settled reading. At tt the 100 samples of image rejection read
+98 of 100 at 28 dB (26.6 dB lowest, 33.3 dB at the 10th percentile, `make mc-ir100` on commit
+bb93073, where the uncommitted changes were documents, tests and the datasheet's generator), and
+their first 20 equal the CI's to the digit. No row judges ss or ff with mismatch.
 
 The noise figure is an estimate from .noise with the LO frozen in phase LO0, because ngspice has no
 periodic noise analysis. One run at 401 MHz refers the noise of the source, the transconductor, the
@@ -98,16 +109,18 @@ The project holds its own rows beside the specification's, from the same run:
 | Gain equation from the transconductor's g_m per side | 27 to 33 dB | 28.48 dB | ss | schematic |
 | Vds - Vdsat of the transconductor's NMOS pair | 0.15 V at least | 0.286 V | ss | schematic |
 | LO rise and fall times, 10 to 90%, at the switch gates | 125 ps at most | 99.4 ps | ss | extracted core |
-| Gap between adjacent LO phases at VCM plus the switch threshold | 0 ps at least | 5.7 ps (127 to 133 ps at ss) | ff | extracted core |
+| Gap between adjacent LO phases at VCM plus the switch threshold | 0 ps at least | 11.0 ps (119.5 to 125.7 ps at ss) | ff | extracted core |
 | Divider output with a 1.2 GHz clock | 600 MHz | 600 MHz | every corner | extracted core |
 | Image rejection that the LO timing allows, clock duty 49.5% and 50.5% | 35 dB at least | 39.3 dB | ss, 49.5% | extracted core |
 | Gating and driver current | 1.3 mA at most | 0.67 mA | tt | extracted core |
 | -3 dB corner of the biquad alone | 1.5 to 2.7 MHz | 1.595 MHz (2.583 MHz highest) | ss (ff) | schematic |
-| Floor of the IIP2 bench without mismatch, tt and 1.4 V | +55 dBm at least | +69.0 dBm | tt | model |
+| Floor of the IIP2 bench without mismatch, lowest single-level reading, tt and 1.4 V | +55 dBm at least | +77.0 dBm | tt | extracted core |
 
-The floor's run reads +69.0 dBm (I) and +70.2 dBm (Q), as the difference of two shifts that don't
-grow as the square of the level (2.5 and -10.5 dB between the levels), and the same circuit read
-+46.3 dBm (I) with a negligible change (Design failures, IIP2 mechanisms under the bench's noise).
+The gap row's figures at ss and ff come from `signoff sim` of the lo bench at each corner on the
+working tree that became commit bb93073, after the bench's terminations moved to the corner's VCM
+(Design failures, LO bench at a fixed common mode). The floor row's figure comes from `make mc` at tt
+on commit bb93073: without mismatch the shifts read 0.62 and 0.93 uV (I) and -0.13 and -0.14 uV (Q),
+and +77.0 dBm is the I channel's -35 dBm shift alone.
 
 The supply current at tt splits as 2.91 mA for the transconductor, 0.22 mA for the divider, 0.67 mA
 for the gating and drivers, 3.64 mA for the four op-amps and 0.13 mA for the bias, read from the
@@ -119,10 +132,13 @@ conversion gain lies within 0.01 dB of rx's at each corner.
 
 Across the 20 image-rejection samples at tt the LO timing moves the Q gain by -0.30 to +0.45 dB and
 the quadrature by -0.20 to +0.33 degrees, and the biquads add -0.05 to +0.07 dB and -0.45 to +0.42
-degrees. On three mismatch seeds the image-rejection equation reads within 0.8 dB of the
-whole-receiver transient of the same draws, on an earlier circuit (Design failures, Window model
-blind to a late switch-on); through the compiled model each sample reads the equation's figure to
-four decimals. The planted gating-driver fault moves the model's image rejection of samples 1 to 3
+degrees. On three mismatch seeds the image-rejection equation read within 0.8 dB of the
+whole-receiver transient of the same draws on an earlier circuit (Design failures, Window model
+blind to a late switch-on). Run again in `make mc CORNER=tt` on commit bb93073 (bench/mc_ir_rx.py,
+with the core as a schematic, record doc/mc_ir_against_rx.txt), it reads 0.34 dB over, 3.61 dB
+under and 0.06 dB under the transient's 37.9, 56.5 and 45.1 dB; the large difference lies where
+both read over 50 dB. Through the compiled model each sample reads the equation's figure to four
+decimals. The planted gating-driver fault moves the model's image rejection of samples 1 to 3
 from 37.97, 42.78 and 31.57 dB to 19.36, 22.08 and 23.16 dB (signoff sim of mc_ir on a patched copy
 of the working tree that became commit cc1d6cc, with its core drawn again), so image_rejection_model fails with it, as the CI's
 faults check shows.
@@ -169,7 +185,7 @@ biquads' mismatch) and reads the image rejection from the model's outputs. mc_ii
 channel's a2 from the two levels of the sample's transistor transient, runs the model under the
 same blocker schedule with the corner's g_m, eta, R_F, f0 and Q from block runs without mismatch,
 and reads the IIP2 from the model's shifts with the model's own DC gain. Whether a channel is bounded
-by the bench's floor or fails its slope check is decided on the transistors' shifts. The closed-form
+by the bench's floor, fails its slope check or has not settled is decided on the transistors' shifts. The closed-form
 equations in koumix/ stay as the tests' oracle.
 
 `make model` runs the blocker sweeps through the model at the typical corner with the median and the
@@ -188,7 +204,7 @@ IM2 at 1 MHz) reads the same IIP2 within 0.001 dB, and the biquad rejects the be
 ## Datasheet
 
 The Koumix datasheet, kept under doc/, is made by `make datasheet` from the records under
-doc/records: the CI's run, `make mc` at ss and ff, `make mc-ir100` at each corner, `make crossed`,
+doc/records: the CI's run, `make mc` at tt, ss and ff, `make mc-ir100` at each corner, `make crossed`,
 `make model` and the mechanism bench. It gives the design, its interface and operating conditions, the results per
 corner with their source and run, the mismatch distributions, the budgets for noise, image
 rejection and IIP2, the crossed corners and the layout, with its plots.
@@ -231,8 +247,10 @@ in signoff/ and prints signoff/pending. CI runs `.ci/run`, which calls `make che
 then keeps that run's figures under doc/records.
 
 `make mc CORNER=ss` runs the two mismatch benches over 20 samples at the named corner, keeps their
-table under doc/ and their record under doc/records, runs `make mc-ir100` (image rejection alone
-over 100 samples) and, at tt, compares the image-rejection equation with the whole-receiver
+table under doc/ and their record under doc/records, and runs `make mc-ir100` (image rejection alone
+over 100 samples). At tt it also runs `make twotone`, the two-tone IIP2 bench
+(bench/iip2_twotone.py) on samples 1, 4 and 19 of the same draws, whose table Two-tone check at tt
+sets both readings side by side, and compares the image-rejection equation with the whole-receiver
 transient on three seeds. `make model` compiles the model and runs its blocker sweeps. `make
 mechanisms` reads the IIP2 budget by mechanism from single mismatches planted one at a time in the
 nominal receiver. `make crossed` records the crossed corners, and `make datasheet` makes the
@@ -266,8 +284,13 @@ simulations:
 | mc_ir, a sample at tt and 1.4 V, wall | 21 to 38 s | | |
 | mc_iip2, a sample at tt and 1.4 V: block runs, blocker transient, CPU | 31 to 49 s, 565 to 691 s | | |
 
-Koumix architecture (Verification) allows the IIP2 bench 8 CPU minutes a sample; it takes 10 to 12
-with the block runs that give the model its parameters, and that stands in signoff/pending. The
+The IIP2 bench has since moved to a 10 ps step cap and 550 ns of settling, and `make mc CORNER=tt`
+on commit bb93073 (eight samples at a time on the 8 cores) took 28 to 40 CPU s for the block runs
+and 881 to 1170 CPU s for the blocker transient of a sample; its two-tone bench took
+988 to 1019 CPU s a run (two runs a sample, six at a time). Koumix architecture (Verification) allows the IIP2 bench 8 CPU minutes a sample; it
+takes 15 to 20, and that stands in signoff/pending. With 21 IIP2 transients in CI at these figures,
+the whole CI comes to about 460 CPU minutes, an estimate from the 324 CPU minutes above and not a
+measurement on a clean clone. The
 clean-clone CI of commit f9a339b took 124 minutes of wall time and 461 CPU minutes while a mismatch
 run of five ngspice jobs and two more simulations shared the machine. The minutes of each bench in
 signoff/koumix.toml are time-outs.
