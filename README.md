@@ -288,9 +288,10 @@ The IIP2 bench has since moved to a 10 ps step cap and 550 ns of settling, and `
 on commit bb93073 (eight samples at a time on the 8 cores) took 28 to 40 CPU s for the block runs
 and 881 to 1170 CPU s for the blocker transient of a sample; its two-tone bench took
 988 to 1019 CPU s a run (two runs a sample, six at a time). Koumix architecture (Verification) allows the IIP2 bench 8 CPU minutes a sample; it
-takes 15 to 20, and that stands in signoff/pending. With 21 IIP2 transients in CI at these figures,
-the whole CI comes to about 460 CPU minutes, an estimate from the 324 CPU minutes above and not a
-measurement on a clean clone. The
+takes 15 to 20, and that stands in signoff/pending. The clean-clone CI of commit 182f3c8, alone on
+the machine, took 98 minutes of wall time and 635 CPU minutes, of which the koumix configuration's
+rows took 5560 s and its faults 204 s, over the 80 minutes that a CI run may take on 8 cores; its
+figures equal those of `make mc` at tt to the printed digit. The
 clean-clone CI of commit f9a339b took 124 minutes of wall time and 461 CPU minutes while a mismatch
 run of five ngspice jobs and two more simulations shared the machine. The minutes of each bench in
 signoff/koumix.toml are time-outs.
