@@ -105,11 +105,10 @@ def main():
         blocker_cpu = cpu_seconds() - gain_cpu
         swing = port_swing(plot)
 
-        found = {channel: iip2.windows(plot["time"], plot[f"v(out{channel}p)"] - plot[f"v(out{channel}n)"], SCHEDULE)
+        found = {channel: iip2.shifts_and_drifts(plot["time"], plot[f"v(out{channel}p)"] - plot[f"v(out{channel}n)"], SCHEDULE)
                  for channel in ("i", "q")}
-        shifts = {channel: (first - reference, second - reference)
-                  for channel, ((reference, _), (first, _), (second, _)) in found.items()}
-        drifts = {channel: tuple(drift for _, drift in windows) for channel, windows in found.items()}
+        shifts = {channel: pair for channel, (pair, _) in found.items()}
+        drifts = {channel: moved for channel, (_, moved) in found.items()}
         second = iip2.coefficients(shifts)
         parameters.update(a2i=second["i"], a2q=second["q"])
         gains = model.dc_gain(folder, parameters)

@@ -178,15 +178,20 @@ def windows(time, value, schedule):
     return [window_fit(time, value, *window, 1 / schedule.beat) for window in schedule.windows]
 
 
+def shifts_and_drifts(time, value, schedule):
+    """The DC shifts at the two levels against the reference window, and each window's drift, reference first."""
+    (reference, _), (first, _), (second, _) = found = windows(time, value, schedule)
+    return (first - reference, second - reference), tuple(drift for _, drift in found)
+
+
 def shifts(time, value, schedule):
     """DC shift at the two blocker levels against the reference window."""
-    (reference, _), (first, _), (second, _) = windows(time, value, schedule)
-    return first - reference, second - reference
+    return shifts_and_drifts(time, value, schedule)[0]
 
 
 def drifts(time, value, schedule):
     """How far the DC part moves across each window, reference first."""
-    return tuple(drift for _, drift in windows(time, value, schedule))
+    return shifts_and_drifts(time, value, schedule)[1]
 
 
 def drift_limit(gain, bar_dbm, levels_dbm=LEVELS_DBM):
@@ -262,9 +267,8 @@ def worse(readings):
 
 def read_run_channel(time, value, schedule, gain, floor_dbm):
     """One channel's reading from its differential output over the blocker schedule."""
-    found = windows(time, value, schedule)
-    (reference, _), (first, _), (second, _) = found
-    return read_channel(first - reference, second - reference, gain, floor_dbm, tuple(drift for _, drift in found))
+    pair, moved = shifts_and_drifts(time, value, schedule)
+    return read_channel(*pair, gain, floor_dbm, moved)
 
 
 def read_run(plot, schedule, gain, floor_dbm):
