@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 # magic's rc file reads the kit's path from the environment
 export PDK_ROOT
 
-.PHONY: typ check deps test signoff pending mc mc-ir100 twotone record core extracted crossed model mechanisms datasheet clean
+.PHONY: typ check deps test signoff pending mc mc-ir100 twotone opamp1 record core extracted crossed model mechanisms datasheet clean
 
 typ:
 	signoff sim signoff/koumix.toml rx --corner tt
@@ -53,6 +53,7 @@ mc: deps extracted build/model/koumix.osdi
 	$(PYTHON) -c 'from koumix import tables; print(tables.commit())' > build/signoff/mc_$(CORNER).commit
 	-signoff sim -j $(JOBS) signoff/koumix.toml mc_ir mc_iip2 --corner $(CORNER) --samples 20 --out build/signoff/mc_$(CORNER)
 	$(PYTHON) -m koumix.tables mc build/signoff/mc_$(CORNER) $(CORNER) doc/mc_$(CORNER).rst
+	$(PYTHON) -m koumix.tables offsets build/signoff/mc_$(CORNER) $(CORNER) doc/mc_offsets_$(CORNER).rst
 	$(PYTHON) -m koumix.records build/signoff/mc_$(CORNER) signoff/koumix.toml "make mc CORNER=$(CORNER)" doc/records/mc_$(CORNER).json
 	$(MAKE) mc-ir100 CORNER=$(CORNER)
 	if [ "$(CORNER)" = tt ]; then $(MAKE) twotone && $(PYTHON) bench/mc_ir_rx.py --seeds 1 2 3 --record doc/mc_ir_against_rx.txt; fi
@@ -64,6 +65,11 @@ twotone: deps
 	$(PYTHON) bench/iip2_twotone.py $(foreach n,$(TWOTONE_SAMPLES),$(TWOTONE_RUNS)_sample_$(n)) \
 		--out build/twotone_tt --jobs $(JOBS) --json doc/records/mc_twotone_tt.json
 	$(PYTHON) -m koumix.tables twotone doc/records/mc_twotone_tt.json doc/mc_twotone_tt.rst
+
+# op-amp 1's input offset over 80 mismatch draws and the virtual-ground impedance that it holds at
+# the blocker offset, the two figures that the uncalibrated IIP2 goes with; about a CPU minute
+opamp1: deps
+	$(PYTHON) bench/opamp1.py --out build/opamp1
 
 # image rejection is cheap, so it also runs with 100 samples, whose first 20 are the draws above
 mc-ir100: deps extracted build/model/koumix.osdi

@@ -486,3 +486,49 @@ were read 30 mV off the switches' real source voltage at both extremes. With the
 (signoff sim of lo at ss and at ff on the working tree that became commit bb93073) the gaps read
 119.5 to 125.7 ps at ss against 127 to 133 ps, and 11.0 to 12.8 ps at ff against 5.6 to 7.5 ps;
 the edges, the divider and the LO timing's image rejection read as before.
+
+IIP2 with mismatch under the settled reading
+--------------------------------------------
+
+Under the settled reading each channel's blocker shift follows its own output offset. Over the 40
+channels of `make mc CORNER=tt` on commit bb93073 the -29 dBm shift is 7.58 uV per mV of the
+differential output in the reference window, with a correlation of 0.944, and the -35 dBm shift
+2.17 uV per mV (0.949) (table Output offset and blocker shift at tt). The two channels under the
+bar carry the largest offsets, -54.6 mV (sample 4, Q) and +43.6 mV (sample 19, Q).
+
+The blocker deck of samples 1, 4 and 19 run again with both levels at zero (the CI's draws, by hand
+from signoff's run folders, one thread each, the virtual grounds saved) shows where the offset
+comes from:
+
+- Without a blocker the shifts read 0.2 to 2.6 uV, so the windows settle and the slopes under
+  12 dB are the circuit's. Sample 1's I channel, whose two shifts had looked like a square law plus
+  a level-independent -16.5 uV, reads 0.63 uV without the blocker.
+- The differential DC between the virtual grounds is op-amp 1's input offset: 9.58 mV for sample 4
+  (Q), -6.54 mV for sample 19 (Q) and 1.48 mV for sample 1 (I), the same at t = 0 with the LO frozen
+  and in the reference window. With the LO frozen the output offset is about twice it (-20.2 mV for
+  sample 4, Q); with the mixer switching, 5.7 times (-54.6 mV). The capacitance at the RF port,
+  switched between the four virtual grounds, carries a DC current between them that op-amp 1's
+  feedback must supply, and the blocker changes that current by a share that grows with its level:
+  on average 0.22% of the output offset at -35 dBm and 0.76% at -29 dBm, 10.9 dB apart, the slope
+  of the failing channels.
+
+So the uncalibrated IIP2 goes as op-amp 1's input offset, and as the blocker residue at the virtual
+ground that drives the RF port. bench/opamp1.py (`make opamp1`) reads both at tt and 1.4 V: 80
+op-amps in unity gain at op-amp 1's bias, each its own mismatch draw, and the differential impedance
+of a biquad's inputs with the core's shunt capacitors at 20 MHz. With the op-amp and bias of commit
+75a25c6 the offset is 2.44 mV rms, against 1.4 mV from the input pair's area alone, and the
+impedance 113 ohm. Runs of the 80 copies with one group of devices at 16 times its area (same w/l;
+by hand with the kit's library read without the HSPICE mode, 2.57 mV rms for the circuit as it
+stood) cut the variance most for the first-stage loads (44%), whose gm is 0.97 of the pair's at
+gm/id 11, then for the common-mode feedback's reference pair (23%), which pushes its current
+straight into the first stage; the larger devices also move the operating point, so the shares are
+approximate.
+
+Attempt 1 under this reading gave the input pair m = 24 (gm/id 13), and the loads, the CMFB pair and
+its diode four times their area at the same w/l. bench/opamp1.py reads 1.20 mV rms and 94 ohm at
+20 MHz. The blocker decks
+of samples 4, 11 and 19 with that op-amp (the CI's draws, by hand at tt, one thread each) read their
+worst channels 5.6, 5.9 and 5.8 dB higher than `make mc CORNER=tt` on commit bb93073: sample 4 (Q)
+-62.9 and -222.7 uV against -118.3 and -422.1 uV, its virtual-ground offset 4.39 mV against 9.58 mV.
+But those three channels still grew 10.98, 10.40 and 10.88 dB between the levels, so each still
+fails the slope check, and the 20 samples were not run with this op-amp alone.

@@ -757,6 +757,14 @@ def mismatch_section(setup, mc, ir100, plots):
         rows.append(distribution_row(f"Image rejection (dB), {corner}", ir_values[corner], flags, "{:.1f}"))
     plots.append(("datasheet_iip2.png", plot_histogram, iip2_values, iip2_bar, "IIP2, worse channel as read (dBm)"))
     plots.append(("datasheet_image.png", plot_histogram, ir_values, ir_bar, "Image rejection (dB)"))
+    # the earlier bench printed no settling figure, so its corners are named in the text instead
+    unsettled = []
+    for corner in CORNERS:
+        samples = records.samples(mc[corner], "mc_iip2", corner)
+        if all("settled_i" in figures for figures in samples.values()):
+            flags = np.concatenate([sample_values(mc[corner], "mc_iip2", corner, f"settled_{channel}", f"make mc CORNER={corner}")
+                                    for channel in ("i", "q")])
+            unsettled.append(f"{int(np.sum(flags == 0))} of {len(flags)} channels at {corner}")
     return [
         *heading("Mismatch"),
         *paragraph(
@@ -766,9 +774,10 @@ def mismatch_section(setup, mc, ir100, plots):
             "fits each window with its drift and fails a channel that has not settled, checks that a channel within",
             "10 dB of a bar grows as the square of the blocker level, and gives a channel that its floor can't",
             "resolve as a lower bound, which counts only against a bar that it clears by 6 dB. The figure as",
-            "read, before that bound, is given beside it, and the histogram shows that. The samples at ss and ff",
-            "were read by the earlier bench, which reported a channel within 20 dB of its floor as the bar itself",
-            "without its slope check and read the windows at a 20 ps step cap. The figures come from",
+            "read, before that bound, is given beside it, and the histogram shows that. The samples at ff were",
+            "read by the earlier bench, which reported a channel within 20 dB of its floor as the bar itself",
+            "without its slope check and read the windows at a 20 ps step cap. Channels that had not settled:",
+            f"{', '.join(unsettled)}. The figures come from",
             f"{run_names(mc[corner] for corner in CORNERS)} (mc_ir and mc_iip2), and from",
             f"{run_names(ir100[corner] for corner in CORNERS)} (mc_ir alone)."),
         *table(["Figure", "Samples", "Median", "10th percentile", "Lowest", "At the bar"], rows),

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from koumix import tables
+from koumix import iip2, tables
 
 CONFIG = """
 kind = "models"
@@ -143,3 +143,40 @@ def test_twotone_table_needs_a_sample_folder(tmp_path):
     path.write_text(json.dumps({"generated_by": "x", "samples": [entry]}))
     with pytest.raises(tables.TableError, match="not a mismatch sample"):
         tables.twotone(path, "Two-tone check at tt")
+
+
+def blocker_raw(path, offset_i, offset_q):
+    """A flat ascii transient over the blocker bench's schedule, each channel at its offset."""
+    times = [0.0, iip2.SCHEDULE.stop]
+    lines = ["Title: * offsets case, flat outputs", "Date: case", "Plotname: Transient Analysis", "Flags: real",
+             "No. Variables: 5", f"No. Points: {len(times)}", "Variables:", "\t0\ttime\ttime",
+             "\t1\tv(outip)\tvoltage", "\t2\tv(outin)\tvoltage", "\t3\tv(outqp)\tvoltage", "\t4\tv(outqn)\tvoltage",
+             "Values:"]
+    for index, time in enumerate(times):
+        values = [time, 0.42 + offset_i / 2, 0.42 - offset_i / 2, 0.42 + offset_q / 2, 0.42 - offset_q / 2]
+        lines.append(f" {index}\t{values[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in values[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_offsets_table_gives_the_shift_per_millivolt(tmp_path):
+    offsets = {1: (10e-3, -20e-3), 2: (-5e-3, 40e-3)}
+    logs = {sample: "".join(f"shift_{channel}_m35_uv = {2 * value * 1e3}\nshift_{channel}_m29_uv = {8 * value * 1e3}\n"
+                            f"drift_{channel}_reference_uv = {-0.5 * value * 1e3}\n"
+                            for channel, value in zip("iq", pair)) for sample, pair in offsets.items()}
+    folder = mismatch_folder(tmp_path / "mc_tt", {}, logs)
+    for sample, pair in offsets.items():
+        blocker_raw(folder / "spec/mc_iip2" / f"tt_vdd_1.4_sample_{sample}" / "blocker.raw", *pair)
+    (tmp_path / "mc_tt.commit").write_text("abc1234\n")
+    text = tables.offsets(folder, "tt")
+    assert "on commit abc1234" in text
+    assert "     - -20.00" in text and "     - 40.00" in text
+    summary = text.split("Per mV of offset")[1]
+    assert "     - 2.000\n     - 1.000" in summary and "     - 8.000\n     - 1.000" in summary
+    assert "Drift of the reference window\n     - -0.500\n     - -1.000" in summary
+
+
+def test_offsets_table_needs_each_blocker_run(tmp_path):
+    folder = mismatch_folder(tmp_path / "mc_tt", {}, {1: "shift_i_m35_uv = 1\nshift_i_m29_uv = 4\n"})
+    with pytest.raises(tables.TableError, match="0 blocker raw files"):
+        tables.offsets(folder, "tt")

@@ -78,17 +78,34 @@ changed for it; the second-order figure is the same in both methods.
 Single mismatches planted one at a time in the receiver without mismatch (`make mechanisms`, record
 under doc/records, made with the earlier 350 ns schedule and 20 ps step cap) put op-amp 1's input
 offset at one sigma at +59.4 dBm (I channel) and +57.9 dBm (Q channel), and one switch's threshold
-at +66.2 dBm (I quad) and +67.9 dBm (Q quad), far over the samples' readings, so what sets the
-samples' a2 is not found yet.
+at +66.2 dBm (I quad) and +67.9 dBm (Q quad), far over the samples' readings. The settled reading
+shows what sets them: each channel's shift follows its own output offset, 7.58 uV per mV at -29 dBm
+with a correlation of 0.944 over the 40 channels (table Output offset and blocker shift at tt, from
+the same run). The blocker decks of samples 1, 4 and 19 run again without a blocker (by hand, the
+CI's draws) read shifts of 0.2 to 2.6 uV, so the windows settle, and their virtual grounds sit
+apart by op-amp 1's input offset, 9.58 mV for sample 4 (Q). The capacitance at the RF port,
+switched between the four virtual grounds, carries a DC current between them that op-amp 1's
+feedback supplies; it makes the output offset 5.7 times op-amp 1's offset with the LO running, and
+the blocker changes it by 0.22% at -35 dBm and 0.76% at -29 dBm (Design failures, IIP2 with
+mismatch under the settled reading). `make opamp1` reads op-amp 1's offset at 2.44 mV rms over 80
+copies and the virtual ground's impedance at 113 ohm at 20 MHz.
 
-`make mc CORNER=ss` (commit cc1d6cc, table under Mismatch run at ss) read 17 of 20 samples at
-+35 dBm at ss with the earlier reading, which reported a channel within 20 dB of its floor as the
-bar itself. The misses were samples 4 (Q, +28.8 dBm), 11 (I +34.0 and Q +33.9 dBm) and 19 (Q,
-+31.8 dBm). Image rejection with mismatch holds in 20 of 20 samples (28.5 dB lowest, 36.3 dB
-median), and in 97 of 100 with `make mc-ir100 CORNER=ss` (23.7 dB lowest, 29.9 dB at the 10th
-percentile). `make mc CORNER=ff` (Mismatch run at ff) read 17 of 20 at +35 dBm with the earlier
-reading, and image rejection in 20 of 20 (34.1 dB lowest) and in 100 of 100 (29.0 dB lowest). Neither
-corner has been read again with the settled reading. At tt the 100 samples of image rejection read
+`make mc CORNER=ss` on commit 75a25c6 (table under Mismatch run at ss) reads 4 of 20 samples at
++35 dBm at ss with the settled reading (2, 12, 14 and 17), where the earlier reading of commit
+cc1d6cc read 17: samples 1, 3, 5, 6, 7, 8, 9, 10, 13, 15, 16, 18 and 20 changed from passing to
+failing, and 4, 11 and 19 failed in both. In 24 of the 40 channels the reference window moves by
+more than the drift bound of 4.45 uV, up to 31.2 uV (sample 4, Q), so those channels fail as
+unsettled; every window after a step settles (3.05 uV at most). At ss the start-up transient from
+the frozen-LO operating point is still decaying at 1 us: the reference window's drift follows the
+output offset, 0.55 uV per mV with a correlation of 0.945 against 0.04 uV per mV at tt (tables
+Output offset and blocker shift at ss and at tt), so the bench's schedule is short there.
+As read, the worse channel has a median of +41.2 dBm and a 10th percentile of +32.6 dBm, the
+run without mismatch reads +73.8 dBm, and image rejection holds in 20 of 20 (28.5 dB lowest).
+The 100-sample image rejection at ss was not run again: 97 of 100 with `make mc-ir100 CORNER=ss`
+on commit cc1d6cc (23.7 dB lowest, 29.9 dB at the 10th percentile). `make mc CORNER=ff` (Mismatch
+run at ff) read 17 of 20 at +35 dBm with the earlier reading, and image rejection in 20 of 20
+(34.1 dB lowest) and in 100 of 100 (29.0 dB lowest); ff has not been read again with the settled
+reading. At tt the 100 samples of image rejection read
 98 of 100 at 28 dB (26.6 dB lowest, 33.3 dB at the 10th percentile, `make mc-ir100` on commit
 bb93073, where the uncommitted changes were documents, tests and the datasheet's generator), and
 their first 20 equal the CI's to the digit. No row judges ss or ff with mismatch.
