@@ -526,9 +526,27 @@ approximate.
 
 Attempt 1 under this reading gave the input pair m = 24 (gm/id 13), and the loads, the CMFB pair and
 its diode four times their area at the same w/l. bench/opamp1.py reads 1.20 mV rms and 94 ohm at
-20 MHz. The blocker decks
-of samples 4, 11 and 19 with that op-amp (the CI's draws, by hand at tt, one thread each) read their
-worst channels 5.6, 5.9 and 5.8 dB higher than `make mc CORNER=tt` on commit bb93073: sample 4 (Q)
+20 MHz. The blocker decks of samples 4, 11 and 19 with that op-amp (the CI's draws, by hand at tt,
+one thread each) read their worst channels 5.6, 5.9 and 5.8 dB higher than `make mc CORNER=tt` on commit bb93073: sample 4 (Q)
 -62.9 and -222.7 uV against -118.3 and -422.1 uV, its virtual-ground offset 4.39 mV against 9.58 mV.
 But those three channels still grew 10.98, 10.40 and 10.88 dB between the levels, so each still
 fails the slope check, and the 20 samples were not run with this op-amp alone.
+
+Attempt 2 under this reading took attempt 1's op-amp and ran op-amp 1 of each channel at three times
+the others' bias instead of twice (ib_op1 and ib_op3 61 uA), which widens its gain-bandwidth:
+bench/opamp1.py reads 1.13 mV rms and 70 ohm at 20 MHz. `signoff sim` of mc_iip2 with 20 samples at
+tt on the working tree that became commit 9a728e7 (branch attempt2-opamp-matching: commit 75a25c6
+with that op-amp and bias; the same draws as the CI's) reads 17 of 20 samples at +35 dBm (0.85
+against 0.9). Every sample's worse channel as read rose, by 6.5 dB at
+the median (0.5 to 14.7 dB): median +50.2 dBm, 10th percentile +43.9 dBm, lowest +41.8 dBm, all 20
+at +38 dBm or more, the run without mismatch +77.0 dBm, and no window drifted by more than 0.92 uV.
+Samples 1, 3, 8, 9 and 10 now pass. The three that fail read over the bar but fail the slope check:
+sample 4 (Q, +41.8 dBm, 10.55 dB), 11 (I +44.6 dBm, 9.69 dB, and Q +44.1 dBm, 13.31 dB) and 19 (Q,
++42.1 dBm, 10.24 dB). The shift still follows the output offset, 5.72 uV per mV at -29 dBm with a
+correlation of 0.835, and still grows by less than 12 dB. Its other figures, each from `signoff sim`
+of one bench at one corner on the same tree: worst phase margin 73.4, 75.5 and 72.5 degrees at tt, ss
+and ff; start-up common-mode error 4.7, 5.0 and 14.1 mV (21.9 mV at ff before); the biquad's corner
+2.002, 1.596 and 2.588 MHz; the noise figure at ss 6.26 dB (6.43 dB before); model agreement at ss
+0.10 dB; at tt a supply current of 8.71 mA, conversion gain 30.16 to 30.18 dB, corner 1.99 MHz and
+image rejection 57.9 dB. The attempt is not in the circuit yet: its CI, its runs at ss and ff with
+mismatch and its two-tone check have not been made.

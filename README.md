@@ -88,7 +88,11 @@ switched between the four virtual grounds, carries a DC current between them tha
 feedback supplies; it makes the output offset 5.7 times op-amp 1's offset with the LO running, and
 the blocker changes it by 0.22% at -35 dBm and 0.76% at -29 dBm (Design failures, IIP2 with
 mismatch under the settled reading). `make opamp1` reads op-amp 1's offset at 2.44 mV rms over 80
-copies and the virtual ground's impedance at 113 ohm at 20 MHz.
+copies and the virtual ground's impedance at 113 ohm at 20 MHz. An op-amp with four times the
+matching area in its first stage and op-amp 1 at three times the others' bias (1.13 mV rms, 70 ohm)
+read 17 of 20 samples at tt in `signoff sim` of mc_iip2 (commit 9a728e7, off the main line), with
+a median of +50.2 dBm and +41.8 dBm lowest; the three that miss fail the slope check. That circuit
+is not in the receiver yet (Design failures, the same section).
 
 `make mc CORNER=ss` on commit 75a25c6 (table under Mismatch run at ss) reads 4 of 20 samples at
 +35 dBm at ss with the settled reading (2, 12, 14 and 17), where the earlier reading of commit
@@ -308,7 +312,9 @@ and 881 to 1170 CPU s for the blocker transient of a sample; its two-tone bench 
 takes 15 to 20, and that stands in signoff/pending. The clean-clone CI of commit 182f3c8, alone on
 the machine, took 98 minutes of wall time and 635 CPU minutes, of which the koumix configuration's
 rows took 5560 s and its faults 204 s, over the 80 minutes that a CI run may take on 8 cores; its
-figures equal those of `make mc` at tt to the printed digit. The
+figures equal those of `make mc` at tt to the printed digit. The clean-clone CI of commit 97b4f7e
+took 110 minutes of wall time (rows 6266 s, faults 211 s) while a 20-sample run of mc_iip2 with
+eight ngspice jobs shared the machine for its first hour, and read the same IIP2 figures. The
 clean-clone CI of commit f9a339b took 124 minutes of wall time and 461 CPU minutes while a mismatch
 run of five ngspice jobs and two more simulations shared the machine. The minutes of each bench in
 signoff/koumix.toml are time-outs.
