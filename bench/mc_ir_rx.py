@@ -25,10 +25,9 @@ STOP_S = 3e-6
 START_S = 1e-6
 BASEBAND_HZ = 1e6
 SPREAD_S = 5e-12
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+KIT = spice.KIT
 
-# one thread, and the kit's models read as HSPICE writes them
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+SPICEINIT = spice.SPICEINIT
 
 EXTRA = """
 * baseband test currents, ac only. the ac runs take the divider in whatever state their operating

@@ -13,9 +13,7 @@ Three ngspice runs at tt and 1.4 V, one thread each:
 """
 
 import argparse
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -23,14 +21,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from koumix import measure  # noqa: E402
+from koumix import measure, spice  # noqa: E402
 
-KIT = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+KIT = spice.KIT
 VDD = 1.4
 VCM = 0.3 * VDD
 COPIES = 80
 SEED = 11
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 BIAS = f"""* bias block alone: the current it sinks from op-amp 1
 .lib {KIT} tt
@@ -89,16 +86,12 @@ def offset_deck(ib1, copies, seed):
 
 
 def run(folder, name, deck):
-    """One ngspice run in its own folder; its printed lines, or an error if it failed."""
+    """One ngspice run in its own folder, with signoff's start-up settings; its printed lines."""
     (folder / name).mkdir(parents=True, exist_ok=True)
-    (folder / name / ".spiceinit").write_text(SPICEINIT)
-    (folder / name / "deck.sp").write_text(deck)
-    started = time.process_time()
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder / name, capture_output=True, text=True)
-    (folder / name / "deck.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise measure.MeasureError(f"{name}: ngspice exited with {done.returncode}")
-    return done.stdout.splitlines(), time.process_time() - started
+    (folder / name / ".spiceinit").write_text(spice.SPICEINIT)
+    path = folder / name / "deck.sp"
+    path.write_text(deck)
+    return spice.run(path, folder / name).splitlines()
 
 
 def tagged(lines, tag):
@@ -115,19 +108,19 @@ def main(arguments=None):
     parser.add_argument("--seed", type=int, default=SEED)
     options = parser.parse_args(arguments)
     try:
-        lines, _ = run(options.out, "bias", BIAS)
+        lines = run(options.out, "bias", BIAS)
         fields = tagged(lines, "IB1")[0]
         ib1, ib2 = float(fields[1]), float(fields[3])
-        lines, _ = run(options.out, "offset", offset_deck(ib1, options.copies, options.seed))
+        lines = run(options.out, "offset", offset_deck(ib1, options.copies, options.seed))
         rows = tagged(lines, "OFFSET")
         if len(rows) != options.copies:
             raise measure.MeasureError(f"{len(rows)} offsets printed for {options.copies} copies")
         offset = np.array([float(row[2]) - float(row[3]) for row in rows])
-        lines, _ = run(options.out, "impedance",
+        lines = run(options.out, "impedance",
                        IMPEDANCE.format(kit=KIT, root=ROOT, vdd=VDD, vcm=VCM, ib1=ib1, ib2=ib2))
         fields = tagged(lines, "Z10")[0]
         z10, z20 = float(fields[1]), float(fields[3])
-    except (measure.MeasureError, ValueError, IndexError, OSError) as error:
+    except (measure.MeasureError, spice.SpiceError, ValueError, IndexError, OSError) as error:
         print(f"Error: opamp1: {error}", file=sys.stderr)
         return 1
     print(f"ib_op1_ua = {ib1 * 1e6:.2f}")

@@ -7,6 +7,10 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+# for a bench that writes its own start-up file: one thread, and the kit's models read as HSPICE writes them
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
