@@ -23,14 +23,16 @@ xmsu pg su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 xm5 ib_tca pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * op-amp biases, sunk
-* ib_op1 and ib_op3 feed the first op-amp of each channel at the mixer outputs: twice the others,
-* so its loop gain at the 20 MHz blocker beat holds the virtual ground's residue down
+* ib_op1 and ib_op3 feed the first op-amp of each channel at the mixer outputs at 70 uA, so that its
+* loop gain at the 20 MHz blocker beat holds the virtual ground's residue down. at 80 uA its cmfb
+* runs out of headroom at ff. op-amp 2 runs at 10 uA, because with the large input pair its
+* differential loop loses phase margin at ff as its bandwidth rises
 xm6 nm pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm7 nm nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm8 ib_op1 nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm9 ib_op2 nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm10 ib_op3 nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm11 ib_op4 nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm8 ib_op1 nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=14 mult=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm9 ib_op2 nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm10 ib_op3 nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=14 mult=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm11 ib_op4 nm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vcm divider, 3 of 10 units
 * vcm scales with the supply on purpose, to keep headroom for the op-amp pmos inputs and the switch drive at 1.4 V

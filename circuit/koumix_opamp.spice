@@ -1,19 +1,27 @@
 .subckt koumix_opamp inp inn outp outn vcm ibias vdd vss
 
-* bias mirror, 10 uA a unit
+* bias mirror, half of ibias a unit
 xmb ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmt tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmct ctail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* the cmfb tail carries as much as the main tail, so that the sense device can feed the diode
+* that sets the loads and still share its tail evenly with the vcm side
+xmct ctail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * input pair, bodies on the tail
-* l = 1 um and m = 12 give four times the area of l = 0.5 um, m = 6, which halves the offset that
-* meets the blocker residue at the mixer's virtual ground (uncalibrated IIP2 with mismatch)
-xmip stage1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=12 mult=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmin stage1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=12 mult=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* op-amp 1's input offset holds the mixer's virtual grounds apart, and the blocker changes the dc
+* current that the switched rf port carries between them, so the uncalibrated iip2 goes with that
+* offset. m = 72 is 24 times the first area and runs at gm/id 14, which also shrinks the loads'
+* share. a longer l at the same area costs op-amp 2 its phase margin at ff
+xmip stage1p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=72 mult=72 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmin stage1n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=72 mult=72 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * first-stage loads, set by the cmfb
-xmlp stage1p cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 m=5 mult=5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmln stage1n cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 m=5 mult=5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* their current offset grows as the blocker residue compresses the pair, so they take 6.25 times
+* the first area at the same w/l. their gate capacitance sets the cmfb pole, and at 16 times the
+* area the common-mode loop kept about 24 degrees of phase margin. a longer l at this w lifts the
+* cmfb node past what the sense device leaves at ff
+xmlp stage1p cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=2.5 m=5 mult=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmln stage1n cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=2.5 m=5 mult=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * output common-mode sense
 xrsp outp sense vss sky130_fd_pr__res_high_po_0p35 l=40
@@ -24,10 +32,14 @@ xcsn outn sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * cmfb pair
 * the vcm side pushes current straight into the first-stage outputs, so the loop
 * can pull a stuck output down from vdd even while the input pair is cut off.
-xmcs cmfb sense ctail ctail sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 m=2 mult=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmcrp stage1p vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmcrn stage1n vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xmcd cmfb cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 m=2 mult=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* that current is a first-stage offset of its own, so the pair has about eight times the first area
+* at the same w/l. the diode is one load's size, which halves the common-mode gain of the load path
+* and doubles its pole against a diode of two fifths, and the sense side is twice the vcm side
+* because it carries the diode's current
+xmcs cmfb sense ctail ctail sky130_fd_pr__pfet_01v8_lvt w=42 l=1.4 m=4 mult=4 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xmcrp stage1p vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=42 l=1.4 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xmcrn stage1n vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=42 l=1.4 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xmcd cmfb cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=2.5 m=5 mult=5 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * second stage
 xm2p outp stage1p vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=10 mult=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
