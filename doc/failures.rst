@@ -534,10 +534,15 @@ fails the slope check, and the 20 samples were not run with this op-amp alone.
 
 Attempt 2 under this reading took attempt 1's op-amp and ran op-amp 1 of each channel at three times
 the others' bias instead of twice (ib_op1 and ib_op3 61 uA), which widens its gain-bandwidth:
-bench/opamp1.py reads 1.13 mV rms and 70 ohm at 20 MHz. `signoff sim` of mc_iip2 with 20 samples at
-tt on the working tree that became commit 9a728e7 (branch attempt2-opamp-matching: commit 75a25c6
-with that op-amp and bias; the same draws as the CI's) reads 17 of 20 samples at +35 dBm (0.85
-against 0.9). Every sample's worse channel as read rose, by 6.5 dB at
+bench/opamp1.py reads 1.13 mV rms and 70 ohm at 20 MHz. It changes these lines of commit 75a25c6,
+with mult equal to m throughout and the instance order kept, so that the draws pair up:
+
+- koumix_opamp: xmip and xmin w=10 l=1 m=24; xmlp and xmln w=6 l=2 m=5; xmcd w=6 l=2 m=2; xmcs
+  w=30 l=1 m=2; xmcrp and xmcrn w=30 l=1; ad, as, pd and ps follow w.
+- koumix_bias: xm8 and xm10 m=12.
+
+`signoff sim` of mc_iip2 with 20 samples at tt on that circuit (the same draws as the CI's) reads
+17 of 20 samples at +35 dBm (0.85 against 0.9). Every sample's worse channel as read rose, by 6.5 dB at
 the median (0.5 to 14.7 dB): median +50.2 dBm, 10th percentile +43.9 dBm, lowest +41.8 dBm, all 20
 at +38 dBm or more, the run without mismatch +77.0 dBm, and no window drifted by more than 0.92 uV.
 Samples 1, 3, 8, 9 and 10 now pass. The three that fail read over the bar but fail the slope check:
@@ -548,5 +553,73 @@ of one bench at one corner on the same tree: worst phase margin 73.4, 75.5 and 7
 and ff; start-up common-mode error 4.7, 5.0 and 14.1 mV (21.9 mV at ff before); the biquad's corner
 2.002, 1.596 and 2.588 MHz; the noise figure at ss 6.26 dB (6.43 dB before); model agreement at ss
 0.10 dB; at tt a supply current of 8.71 mA, conversion gain 30.16 to 30.18 dB, corner 1.99 MHz and
-image rejection 57.9 dB. The attempt is not in the circuit yet: its CI, its runs at ss and ff with
-mismatch and its two-tone check have not been made.
+image rejection 57.9 dB. The phase margins in that list were read on the earlier op-amp, as the next
+section shows, and the attempt did not go into the circuit.
+
+Loop bench on a stale copy of the op-amp
+----------------------------------------
+
+The loop bench reads bench/loop_probed.spice, a copy of the op-amp, the biquad and the top level
+with a probe at each op-amp's output, which bench/make_loop.py writes from the circuit files. A test
+holds the committed copy in step with the committed circuits, but attempt 2 was run without a
+commit, so the copy stayed that of the earlier op-amp and its phase margins of 73.4, 75.5 and
+72.5 degrees were that op-amp's. With the copy written from attempt 2's op-amp, `signoff sim` of
+loop reads 46.9, 47.7 and 45.4 degrees at tt, ss and ff, each in a common-mode loop (op-amp 2 of Q
+at ff). The larger loads and diode put more gate capacitance on the CMFB node and lower its pole.
+make_loop.py must be run after every change to the op-amp, the biquad or the top level, before the
+loop bench is read.
+
+Attempt 3: op-amp 1's whole first stage
+---------------------------------------
+
+Attempt 3 takes every device group of the first stage to a larger area, since both parts of the
+shift go with op-amp 1's whole input offset (Koumix architecture, Budgets). Runs of bench/opamp1.py
+on attempt 2 with one group at 16 times its area (same w/l) put the loads at 43% of the variance, the
+input pair at 34%, the CMFB reference pair at 11% and the sense device and diode at 3%. The first
+cut keeps attempt 2's bias and changes these lines of commit d069833:
+
+- koumix_opamp: xmip and xmin w=10 l=1 m=48; xmlp and xmln w=12 l=4 m=5; xmcd w=12 l=4 m=2; xmcs
+  w=42 l=1.4 m=2; xmcrp and xmcrn w=42 l=1.4; mult equal to m, ad, as, pd and ps following w.
+- koumix_bias: xm8 and xm10 m=12.
+
+bench/opamp1.py reads 0.657 mV rms and 60.0 ohm at 20 MHz. `signoff sim` of mc_iip2 with 20 samples
+at tt on that circuit (the CI's draws) reads 20 of 20 at +35 dBm, with a median of +52.0 dBm for the
+worse channel as read. The lowest are sample 11 (Q, +44.9 dBm, slope 12.98 dB) and sample 4 (Q,
++45.1 dBm, 10.1 dB over the bar and so not held to the slope). But the loop bench reads 23.6, 22.5
+and 23.0 degrees at tt, ss and ff in op-amp 1's common-mode loop. The loads and the diode, at 16
+times the first area, put about 3 pF of gate capacitance on the CMFB node (from the device areas),
+whose pole then falls near 13 MHz against a common-mode crossover of 37 MHz. This cut was not kept.
+
+Attempt 3 as it went into the circuit (commit c204bf5) keeps the CMFB pole above the common-mode
+crossover. The CMFB diode is one load's size, so the load path has two fifths of its common-mode
+gain and about twice its pole, and the CMFB tail has eight units like the main tail, with the sense
+device at twice the vcm side's area because it carries the diode's current. The loads and diode are
+at 6.25 times their first area (w = 7.5 um, l = 2.5 um) and the input pair at m = 72. That pair took
+op-amp 2's differential loop to 45.07 degrees at ff, and a larger bias made it worse (40.6 degrees
+at one and a half times), so op-amp 2 runs at half its bias (10 uA, 50.0 degrees). Op-amp 1 runs at
+70 uA, three and a half times op-amp 2's first bias. At 80 uA its CMFB ran out of headroom at ff
+and the start-up bench read a common-mode error of 32 mV, which it takes for a latched op-amp (an
+operating point at ff puts the sense device at the edge of triode). The phase margins and the
+start-up error are from `signoff sim` of the loop or start-up bench at ff on each candidate.
+
+bench/opamp1.py reads 0.681 mV rms and 50.8 ohm at 20 MHz. `signoff sim` of mc_iip2 with 20 samples
+at tt on that circuit reads 19 of 20 samples at +35 dBm (0.95), the worse channel as read with a
+median of +52.8 dBm, a 10th percentile of +47.3 dBm and the lowest at +45.0 dBm, and every window
+within 0.6 uV of drift. The run without mismatch reads +80.7 dBm. Sample 4 (Q) fails: it reads
++44.985 dBm and grows by 10.85 dB between the levels, just inside the 10 dB span over the bar where
+a channel must grow by 12 +/- 1 dB. Its output offset is -15.1 mV (-13.0 mV with the first cut),
+and a frozen-LO operating point of its draw puts op-amp 1's offset at 2.53 mV, about 3.7 times the
+rms of the copies, against 2.03 mV with the first cut and its larger loads. The next lowest are
+sample 11 (Q, +45.6 dBm) and sample 19 (Q, +47.5 dBm), both more than 10 dB over the bar. The shift
+still follows the output offset, 5.56 uV per mV at -29 dBm with a correlation of 0.71 over the 40
+channels.
+
+The other benches on that circuit, each from `signoff sim` of one bench at one corner: the lowest
+phase margin is 50.0 degrees (op-amp 2's differential loop at ff), 54.3 degrees in the common-mode
+loops; the start-up bench settles in 1.75, 2.14 and 1.44 us at tt, ss and ff with common-mode errors
+of 12.8, 18.2 and 24.1 mV; at tt the receiver draws 8.99 mA with a conversion gain of 30.15 to
+30.17 dB, a corner of 1.987 MHz and 58.1 dB of image rejection; the noise figure at ss is 6.32 dB.
+The target of 90% of samples at +45 dBm or more at tt is missed by sample 4 alone, and ss has not
+been run with this op-amp.
+
+

@@ -44,67 +44,51 @@ of the five cells are schematics.
 | Uncalibrated IIP2 with mismatch, 20 samples at tt and 1.4 V | 90% of samples at +35 dBm (+45 dBm stretch) | 60%, 12 of 20 (+32.7 dBm lowest, sample 4, Q); stretch not met | tt | model | make mc at tt on bb93073 |
 | Model agreement in conversion gain at 1 MHz | 0.5 dB at most | 0.15 dB (0.12 dB at tt, 0.09 dB at ff) | ss | model against extracted core | CI f9a339b |
 
-The IIP2 row is not met. The bench now reads each window by a fit of its DC level with its drift,
-waits 550 ns after each step, caps the transient's step at 10 ps, and judges a channel within 10 dB
-of a bar by its slope as well (Design failures, IIP2 bound at the bar, Blocker
-shifts read before they settled, DC error at the blocker bench's step cap). `make mc CORNER=tt` on
-commit bb93073 read 12 of 20 samples at +35 dBm. Samples 4 (Q, +32.7 dBm) and 19 (Q, +34.1 dBm)
-read under the bar. Samples 1 (I, +43.2 dBm), 3 (I, +39.8 dBm), 8 (Q, +44.5 dBm), 9 (Q, +42.7 dBm),
-10 (I, +40.2 dBm) and 11 (I, +35.7 dBm) read over it, but their shifts grow by 9.3 to 10.9 dB
-between the two levels instead of 12 dB, so they fail it. Those seven passed under the earlier
-reading in the CI of commit f9a339b, and sample 19 failed in both. Sample 1 moved most, from
-+37.0 dBm to +43.2 dBm (I), because at the 20 ps step cap its -29 dBm shift had read -226.1 uV,
-against -137.0 uV now. Over the 20 samples the worse channel as read has a median of +45.0 dBm and
-a 10th percentile of +35.5 dBm.
-Every window settled, moving by 2.7 uV at most against the bound of 4.7 uV, and the run without
-mismatch reads +77.0 dBm from one level's shift alone. The stretch row (+45 dBm) reads 0, because a
-channel that the +55 dBm floor constant can't resolve is the bound +41 dBm, which doesn't clear
-+45 dBm by 6 dB. The koumix:spec:iip2_model row stands in signoff/pending until the circuit is
-mended at its cause.
+The IIP2 row is met since commit c204bf5, which enlarges op-amp 1's whole first stage and runs it
+at 70 uA (Design failures, Attempt 3). The bench reads each window by a fit of its DC level with its
+drift, waits 550 ns after each step, caps the transient's step at 10 ps, and holds a channel within
+10 dB of a bar to a slope of 12 +/- 1 dB between the levels (Design failures, IIP2 bound at the bar,
+Blocker shifts read before they settled, DC error at the blocker bench's step cap). `signoff sim` of
+mc_iip2 with 20 samples at tt on the circuit of commit c204bf5 reads 19 of 20 samples at +35 dBm.
+Over the 20 samples the worse channel as read has a median of +52.8 dBm, a 10th percentile of
++47.3 dBm and its lowest at +45.0 dBm, where sample 4 (Q) grows by 10.85 dB between the levels and
+fails the slope check 0.015 dB inside the span that it applies to. Every window moved by 0.6 uV at
+most against the bound of 4.7 uV, and the run without mismatch reads +80.7 dBm from one level's
+shift alone. On commit bb93073, before the change, `make mc CORNER=tt` read 12 of 20 with a median
+of +45.0 dBm. The stretch row (+45 dBm) reads 0, because a channel that the +55 dBm floor constant
+can't resolve is the bound +41 dBm, which doesn't clear +45 dBm by 6 dB.
 
-The two-tone bench reads the same draws with two tones at LO + 20 and LO + 21 MHz and the IM2 at
-1 MHz (table Two-tone check at tt, from `make mc CORNER=tt` on commit bb93073, where the uncommitted
-changes were documents, tests and the datasheet's generator). On the three channels whose readings
-both grow 12 +/- 1 dB between the levels (samples 1, 4 and 19, Q) the two methods agree within
-0.4 dB: +44.7 against +44.4 and +44.6 dBm, +32.7 against +32.4 and +32.9 dBm, +34.1 against +33.8
-and +34.0 dBm. The other three channels fail the slope check in one reading or both, and they read
-within 1.3 dB all the same. Sample 1 (I) is the plain case: its DC shifts grow 9.35 dB, while its
-IM2 grows 11.36 dB, and the two read +43.2 and +42.7 to +43.3 dBm. Its shifts fit a square law of
--30.2 uV at -35 dBm plus a term of -16.5 uV that does not grow with the level, which the run
-without mismatch does not show (0.6 uV). So part of the slope misses at tt may come from such a DC
-term rather than from the IM2 itself, which is to be read with a third level before the circuit is
-changed for it; the second-order figure is the same in both methods.
+The two-tone bench reads the same draws with two tones at LO + 20 and LO + 21 MHz and the IM2 at 1
+MHz (table Two-tone check at tt, bench/iip2_twotone.py on the sample folders of the run above, from
+commit c204bf5, where the uncommitted changes were README.md, signoff/pending and doc/failures.rst).
+Of samples 1, 4 and 19, the one channel whose readings both grow 12 +/- 1 dB (4 I) agrees within 0.5
+dB: +51.4 against +51.9 and +51.6 dBm. Four of the other five read within 0.6 dB of the DC shift at
+one level at least, while sample 19 (I), at +64 dBm, follows no square law in either reading (slopes
+of 10.69 and 17.78 dB). The two channels nearest the bar follow the same law in both readings:
+sample 4 (Q) reads +45.0 dBm from its shifts and +44.6 and +45.6 dBm from the IM2, which grows by
+10.96 dB against the shifts' 10.85 dB, and sample 19 (Q) reads +47.5 against +47.2 and +48.1 dBm.
+Sample 11 (Q), run the same way outside the table, reads +45.6 dBm from its shifts and +45.6 and
++44.4 dBm from the IM2, with slopes of 13.05 and 13.23 dB. So the miss of sample 4 is the IM2's own
+slope and not the reading's.
 
-Single mismatches planted one at a time in the receiver without mismatch (`make mechanisms`, record
-under doc/records, made with the earlier 350 ns schedule and 20 ps step cap) put op-amp 1's input
-offset at one sigma at +59.4 dBm (I channel) and +57.9 dBm (Q channel), and one switch's threshold
-at +66.2 dBm (I quad) and +67.9 dBm (Q quad), far over the samples' readings. The settled reading
-shows what sets them: each channel's shift follows its own output offset, 7.58 uV per mV at -29 dBm
-with a correlation of 0.944 over the 40 channels (table Output offset and blocker shift at tt, from
-the same run). The blocker decks of samples 1, 4 and 19 run again without a blocker (by hand, the
-CI's draws) read shifts of 0.2 to 2.6 uV, so the windows settle, and their virtual grounds sit
-apart by op-amp 1's input offset, 9.58 mV for sample 4 (Q). The capacitance at the RF port,
-switched between the four virtual grounds, carries a DC current between them that op-amp 1's
-feedback supplies; it makes the output offset 5.7 times op-amp 1's offset with the LO running, and
-the blocker changes it by 0.22% at -35 dBm and 0.76% at -29 dBm (Design failures, IIP2 with
-mismatch under the settled reading). `make opamp1` reads op-amp 1's offset at 2.44 mV rms over 80
-copies and the virtual ground's impedance at 113 ohm at 20 MHz. An op-amp with four times the
-matching area in its first stage and op-amp 1 at three times the others' bias (1.13 mV rms, 70 ohm)
-read 17 of 20 samples at tt in `signoff sim` of mc_iip2 (commit 9a728e7, off the main line), with
-a median of +50.2 dBm and +41.8 dBm lowest; the three that miss fail the slope check. That circuit
-is not in the receiver yet (Design failures, the same section).
+Each sample's shift comes from op-amp 1's input offset. The offset holds the mixer's virtual grounds
+apart, the capacitance of the RF port switched between them carries a DC current that op-amp 1's
+feedback supplies, and the blocker changes that current; a current-type offset of op-amp 1's first
+stage also grows as the blocker's residue at the virtual ground compresses the input pair (Koumix
+architecture, Budgets). Each channel's shift follows its own output offset, 5.56 uV per mV at -29
+dBm over the 40 channels of the run above. `make opamp1` reads op-amp 1's offset at 0.68 mV rms over
+80 copies, against 2.44 mV before the change, and the virtual ground's impedance at 50.8 ohm at 20
+MHz, against 113 ohm. Sample 4's op-amp 1 (Q) carries 2.53 mV, about 3.7 times that rms, in a
+frozen-LO operating point of its draw.
 
-`make mc CORNER=ss` on commit 75a25c6 (table under Mismatch run at ss) reads 4 of 20 samples at
-+35 dBm at ss with the settled reading (2, 12, 14 and 17), where the earlier reading of commit
-cc1d6cc read 17: samples 1, 3, 5, 6, 7, 8, 9, 10, 13, 15, 16, 18 and 20 changed from passing to
-failing, and 4, 11 and 19 failed in both. In 24 of the 40 channels the reference window moves by
-more than the drift bound of 4.45 uV, up to 31.2 uV (sample 4, Q), so those channels fail as
-unsettled; every window after a step settles (3.05 uV at most). At ss the start-up transient from
-the frozen-LO operating point is still decaying at 1 us: the reference window's drift follows the
-output offset, 0.55 uV per mV with a correlation of 0.945 against 0.04 uV per mV at tt (tables
-Output offset and blocker shift at ss and at tt), so the bench's schedule is short there.
-As read, the worse channel has a median of +41.2 dBm and a 10th percentile of +32.6 dBm, the
-run without mismatch reads +73.8 dBm, and image rejection holds in 20 of 20 (28.5 dB lowest).
+`make mc CORNER=ss` has not been run with the op-amp of commit c204bf5. On commit 75a25c6, with the
+earlier op-amp and the settled reading (table under Mismatch run at ss), it read 4 of 20 samples at
++35 dBm at ss. In 24 of the 40 channels the reference window moved by more than the drift bound of
+4.45 uV, up to 31.2 uV (sample 4, Q), so those channels failed as unsettled, because the start-up
+transient from the frozen-LO operating point still decays at 1 us there: the reference window's
+drift follows the output offset, 0.55 uV per mV with a correlation of 0.945 (tables Output offset
+and blocker shift at ss and at tt). As read, the worse channel had a median of +41.2 dBm, the run
+without mismatch read +73.8 dBm, and image rejection held in 20 of 20 (28.5 dB lowest).
 The 100-sample image rejection at ss was not run again: 97 of 100 with `make mc-ir100 CORNER=ss`
 on commit cc1d6cc (23.7 dB lowest, 29.9 dB at the 10th percentile). `make mc CORNER=ff` (Mismatch
 run at ff) read 17 of 20 at +35 dBm with the earlier reading, and image rejection in 20 of 20
