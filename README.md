@@ -19,10 +19,9 @@ static CMOS, and a constant-gm bias makes the gain follow a resistor ratio.
 
 ## Results
 
-Every figure below comes from the clean-clone CI of commit f9a339b (`bash .ci/run`, 2026-12-21),
-which the CI of commit 9661cfb read again to the printed digit, at the corners tt (1.5 V, 27 C), ss
-(1.4 V, -10 C, passives high) and ff (1.6 V, 70 C, passives low), except where a row names another
-run. The run's figures are kept in doc/records as the record that the datasheet is made from. The
+Every figure below comes from the clean-clone CI of commit 47ae09a (`bash .ci/run`, 2026-12-22),
+the first with the op-amp of commit c204bf5, at the corners tt (1.5 V, 27 C), ss (1.4 V, -10 C,
+passives high) and ff (1.6 V, 70 C, passives low), except where a row names another run. The run's figures are kept in doc/records as the record that the datasheet is made from. The
 From column says what was simulated: the mixer core as extracted from its drawn layout (capacitance
 only, parallel fingers merged; Design failures, CI past its time limit) with the other blocks as
 schematics with junction areas and estimated wire loads (extracted core), one block alone as a
@@ -32,17 +31,17 @@ of the five cells are schematics.
 
 | Row | Limit | Worst | Corner | From | Run |
 |---|---|---|---|---|---|
-| I/Q phase, Q leading I (rx.iq_phase_deg) | 80 to 100 deg | 89.98 deg | ss | extracted core | CI f9a339b |
-| Conversion gain at 1 MHz, I and Q | 27 to 33 dB | 28.95 dB (30.69 dB highest) | ss (ff) | extracted core | CI f9a339b |
-| Baseband -3 dB corner | 1.5 to 2.7 MHz | 1.608 MHz (2.539 MHz highest) | ss (ff) | extracted core | CI f9a339b |
-| DSB noise figure at 1 MHz, frozen-LO estimate | 9 dB at most (7 dB stretch) | 6.43 dB (5.77 dB at tt) | ss | extracted core | CI f9a339b |
-| Image rejection without mismatch | 35 dB at least | 54.7 dB | ff | extracted core | CI f9a339b |
-| Supply current at 1.5 V | 10 mA at most | 7.57 mA | tt | extracted core | CI f9a339b |
-| Op-amp phase margin, 4 op-amps, differential and common mode | 45 deg at least | 70.7 deg | tt | extracted core | CI f9a339b |
-| Bias start-up after a supply ramp from zero | 10 us at most | 2.14 us | ss | extracted core | CI f9a339b |
-| Image rejection with mismatch, 20 samples at tt and 1.4 V | 90% of samples at 28 dB | 100% (31.6 dB lowest, 39.5 dB median) | tt | model | CI f9a339b |
-| Uncalibrated IIP2 with mismatch, 20 samples at tt and 1.4 V | 90% of samples at +35 dBm (+45 dBm stretch) | 60%, 12 of 20 (+32.7 dBm lowest, sample 4, Q); stretch not met | tt | model | make mc at tt on bb93073 |
-| Model agreement in conversion gain at 1 MHz | 0.5 dB at most | 0.15 dB (0.12 dB at tt, 0.09 dB at ff) | ss | model against extracted core | CI f9a339b |
+| I/Q phase, Q leading I (rx.iq_phase_deg) | 80 to 100 deg | 89.98 deg | ss | extracted core | CI 47ae09a |
+| Conversion gain at 1 MHz, I and Q | 27 to 33 dB | 28.88 dB (30.60 dB highest) | ss (ff) | extracted core | CI 47ae09a |
+| Baseband -3 dB corner | 1.5 to 2.7 MHz | 1.5965 MHz (2.471 MHz highest) | ss (ff) | extracted core | CI 47ae09a |
+| DSB noise figure at 1 MHz, frozen-LO estimate | 9 dB at most (7 dB stretch) | 6.32 dB (5.65 dB at tt) | ss | extracted core | CI 47ae09a |
+| Image rejection without mismatch | 35 dB at least | 55.0 dB | ff | extracted core | CI 47ae09a |
+| Supply current at 1.5 V | 10 mA at most | 8.99 mA | tt | extracted core | CI 47ae09a |
+| Op-amp phase margin, 4 op-amps, differential and common mode | 45 deg at least | 50.0 deg (op-amp 2, differential) | ff | extracted core | CI 47ae09a |
+| Bias start-up after a supply ramp from zero | 10 us at most | 2.14 us | ss | extracted core | CI 47ae09a |
+| Image rejection with mismatch, 20 samples at tt and 1.4 V | 90% of samples at 28 dB | 100% (31.6 dB lowest, 39.5 dB median) | tt | model | CI 47ae09a |
+| Uncalibrated IIP2 with mismatch, 20 samples at tt and 1.4 V | 90% of samples at +35 dBm (+45 dBm stretch) | 95%, 19 of 20 (+45.0 dBm lowest, sample 4, Q, failing its slope check; +52.8 dBm median); stretch not met | tt | model | CI 47ae09a |
+| Model agreement in conversion gain at 1 MHz | 0.5 dB at most | 0.11 dB (0.07 dB at tt, 0.04 dB at ff) | ss | model against extracted core | CI 47ae09a |
 
 The IIP2 row is met since commit c204bf5, which enlarges op-amp 1's whole first stage and runs it
 at 70 uA (Design failures, Attempt 3). The bench reads each window by a fit of its DC level with its
@@ -54,8 +53,8 @@ Over the 20 samples the worse channel as read has a median of +52.8 dBm, a 10th 
 +47.3 dBm and its lowest at +45.0 dBm, where sample 4 (Q) grows by 10.85 dB between the levels and
 fails the slope check 0.015 dB inside the span that it applies to. Every window moved by 0.6 uV at
 most against the bound of 4.7 uV, and the run without mismatch reads +80.7 dBm from one level's
-shift alone. On commit bb93073, before the change, `make mc CORNER=tt` read 12 of 20 with a median
-of +45.0 dBm. The stretch row (+45 dBm) reads 0, because a channel that the +55 dBm floor constant
+shift alone. The clean-clone CI of commit 47ae09a read the same figures to the printed digit. On
+commit bb93073, before the change, `make mc CORNER=tt` read 12 of 20 with a median of +45.0 dBm. The stretch row (+45 dBm) reads 0, because a channel that the +55 dBm floor constant
 can't resolve is the bound +41 dBm, which doesn't clear +45 dBm by 6 dB.
 
 The two-tone bench reads the same draws with two tones at LO + 20 and LO + 21 MHz and the IM2 at 1
@@ -104,7 +103,7 @@ switches and the bias to the input, and one run at 1 MHz takes the output noise 
 divided by the conversion gain that the same bench measures in a short transient. The frozen state
 sees no switched-capacitor resistance at the op-amp input, so the op-amp noise is underestimated,
 and it folds no noise from the LO harmonics. The Koumix datasheet (Noise) estimates both. At tt the
-excess noise factor of 2.78 splits as 2.32 for the transconductor, 0.17 and 0.10 for op-amps 1 and
+excess noise factor of 2.68 splits as 2.32 for the transconductor, 0.05 and 0.12 for op-amps 1 and
 2, 0.19 for the biquad's resistors and 0.006 for the switches and gating.
 
 The project holds its own rows beside the specification's, from the same run:
@@ -113,30 +112,30 @@ The project holds its own rows beside the specification's, from the same run:
 |---|---|---|---|---|
 | Gain equation from the transconductor's g_m per side | 27 to 33 dB | 28.48 dB | ss | schematic |
 | Vds - Vdsat of the transconductor's NMOS pair | 0.15 V at least | 0.286 V | ss | schematic |
-| LO rise and fall times, 10 to 90%, at the switch gates | 125 ps at most | 99.4 ps | ss | extracted core |
-| Gap between adjacent LO phases at VCM plus the switch threshold | 0 ps at least | 11.0 ps (119.5 to 125.7 ps at ss) | ff | extracted core |
+| LO rise and fall times, 10 to 90%, at the switch gates | 125 ps at most | 100.6 ps | ss | extracted core |
+| Gap between adjacent LO phases at VCM plus the switch threshold | 0 ps at least | 11.0 ps (119.2 to 126.1 ps at ss) | ff | extracted core |
 | Divider output with a 1.2 GHz clock | 600 MHz | 600 MHz | every corner | extracted core |
 | Image rejection that the LO timing allows, clock duty 49.5% and 50.5% | 35 dB at least | 39.3 dB | ss, 49.5% | extracted core |
 | Gating and driver current | 1.3 mA at most | 0.67 mA | tt | extracted core |
-| -3 dB corner of the biquad alone | 1.5 to 2.7 MHz | 1.595 MHz (2.583 MHz highest) | ss (ff) | schematic |
-| Floor of the IIP2 bench without mismatch, lowest single-level reading, tt and 1.4 V | +55 dBm at least | +77.0 dBm | tt | extracted core |
+| -3 dB corner of the biquad alone | 1.5 to 2.7 MHz | 1.597 MHz (2.581 MHz highest) | ss (ff) | schematic |
+| Floor of the IIP2 bench without mismatch, lowest single-level reading, tt and 1.4 V | +55 dBm at least | +80.7 dBm | tt | extracted core |
 
-The gap row's figures at ss and ff come from `signoff sim` of the lo bench at each corner on the
-working tree that became commit bb93073, after the bench's terminations moved to the corner's VCM
-(Design failures, LO bench at a fixed common mode). The floor row's figure comes from `make mc` at tt
-on commit bb93073: without mismatch the shifts read 0.62 and 0.93 uV (I) and -0.13 and -0.14 uV (Q),
-and +77.0 dBm is the I channel's -35 dBm shift alone.
+The gap row's figures at ss read 119.2 to 126.1 ps over the three clock duty cycles, with the
+bench's terminations at the corner's VCM (Design failures, LO bench at a fixed common mode). Without mismatch the IIP2 bench's shifts read
+-0.41 and 0.52 uV (I) and -0.12 and -0.24 uV (Q), and +80.7 dBm is the I channel's -35 dBm shift
+alone (+77.0 dBm before the op-amp of commit c204bf5).
 
 The supply current at tt splits as 2.91 mA for the transconductor, 0.22 mA for the divider, 0.67 mA
-for the gating and drivers, 3.64 mA for the four op-amps and 0.13 mA for the bias, read from the
-supply straps of each block in the rx run at tt. The op-amps take 0.84 mA more than the plan's
-budget of 2.8 mA since the first op-amp of each channel runs at twice its bias for IIP2; the total
-stays within the plan's 7.9 mA. At ff (1.6 V, 70 C) the receiver draws 10.73 mA, of which 5.33 mA
+for the gating and drivers, 5.06 mA for the four op-amps and 0.13 mA for the bias, read from the
+supply straps of each block in the rx run at tt. The op-amps take 2.26 mA more than the plan's
+budget of 2.8 mA, because op-amp 1 of each channel runs at 70 uA for IIP2 and every op-amp's CMFB
+tail carries as much as its main tail (Design failures, Attempt 3), so the total of 8.99 mA uses
+about half of the plan's reserve of 2.1 mA. At ff (1.6 V, 70 C) the receiver draws 12.82 mA, of which 7.42 mA
 in the op-amps; the supply-current row holds at the typical corner only. The noise bench's own
 conversion gain lies within 0.01 dB of rx's at each corner.
 
 Across the 20 image-rejection samples at tt the LO timing moves the Q gain by -0.30 to +0.45 dB and
-the quadrature by -0.20 to +0.33 degrees, and the biquads add -0.05 to +0.07 dB and -0.45 to +0.42
+the quadrature by -0.21 to +0.33 degrees, and the biquads add -0.05 to +0.07 dB and -0.38 to +0.42
 degrees. On three mismatch seeds the image-rejection equation read within 0.8 dB of the
 whole-receiver transient of the same draws on an earlier circuit (Design failures, Window model
 blind to a late switch-on). Run again in `make mc CORNER=tt` on commit bb93073 (bench/mc_ir_rx.py,
@@ -170,19 +169,20 @@ the RF run's input-referred density, S_bb the I biquad's output density and G th
 gain, and fc comes from the baseband part at 10 kHz and 1 MHz. The bench runs the model's AC
 response, drives both of its outputs with the envelope of RF above the LO, and runs a 1.8 us
 transient of the whole receiver with one tone 1 MHz above the LO. cg_error_db is the worse of the
-two channels. In the CI of commit f9a339b:
+two channels. In the CI of commit 47ae09a:
 
 | Corner | g_m per side (mS) | eta I, Q | R_F (ohm) | f0 (MHz) | Q | en (nV/sqrt(Hz)) | fc (kHz) | Model gain I, Q (dB) | Transistors I, Q (dB) | Error (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 15.58 | 0.949, 0.951 | 4981 | 2.021 | 0.698 | 3.02 | 11.6 | 30.11, 30.13 | 30.22, 30.24 | 0.12 |
-| ss | 13.02 | 0.916, 0.917 | 5532 | 1.615 | 0.699 | 3.13 | 9.1 | 28.80, 28.81 | 28.95, 28.95 | 0.15 |
-| ff | 18.27 | 0.952, 0.957 | 4376 | 2.601 | 0.697 | 3.00 | 17.1 | 30.56, 30.61 | 30.66, 30.69 | 0.09 |
+| tt | 15.58 | 0.949, 0.951 | 4978 | 2.026 | 0.695 | 2.98 | 1.2 | 30.09, 30.10 | 30.15, 30.17 | 0.07 |
+| ss | 13.02 | 0.916, 0.917 | 5528 | 1.621 | 0.696 | 3.09 | 0.7 | 28.77, 28.78 | 28.88, 28.88 | 0.11 |
+| ff | 18.27 | 0.952, 0.957 | 4371 | 2.593 | 0.692 | 2.96 | 1.8 | 30.53, 30.58 | 30.57, 30.60 | 0.04 |
 
-The model reads 0.1 to 0.15 dB under the transistors at each corner, and its -3 dB corner lies
-within 0.2 kHz of the biquad's own in the same AC run. Its own .noise run gives the frozen-LO noise
-figure of the same parts to the printed digit (5.7725 dB at tt). Fitted at 10 kHz and 1 MHz, the
-model's input noise lies within -9% and +6% of the transistors' from 30 kHz to 2 MHz, and 31% under
-at 1 kHz, where the op-amps' flicker noise falls faster than 1/f (one run at tt, not in CI).
+The model reads 0.02 to 0.11 dB under the transistors at each corner, and its -3 dB corner lies
+within 0.7 kHz of the biquad's own in the same AC run. Its own .noise run gives the frozen-LO noise
+figure of the same parts to the printed digit (5.6524 dB at tt). With the op-amp before commit
+c204bf5, fitted at 10 kHz and 1 MHz, the model's input noise lay within -9% and +6% of the
+transistors' from 30 kHz to 2 MHz, and 31% under at 1 kHz, where the op-amps' flicker noise fell
+faster than 1/f (one run at tt, not in CI); that comparison has not been run again.
 
 The mismatch benches read each sample's figure through the compiled model. mc_ir gives the model the
 sample's Q gain and phase errors at 1 MHz (its LO windows through the switched RF port, and the two
@@ -270,37 +270,26 @@ OpenVAF for the model.
 
 ## CPU time
 
-Each simulation is one ngspice thread. The clean-clone CI of commit 9661cfb, alone on the 8 cores
-of the machine (an Intel Xeon at 2.0 GHz), took 50 minutes of wall time and 324 CPU minutes (`bash
-.ci/run`), of which the koumix configuration's rows took 2742 s and its faults 173 s. It read every
-figure of the CI of f9a339b to the printed digit. The deck benches' times are the wall time of each
-run with eight runs sharing the cores, and the command benches print the CPU time of their own
-simulations:
+Each simulation is one ngspice thread. The clean-clone CI of commit 47ae09a, alone on the 8 cores
+of this machine (an AMD EPYC, as /proc/cpuinfo names it), took 85 minutes of wall time and 589
+CPU minutes (`bash .ci/run`, user and system time), of which the koumix configuration's rows took
+4824 s and its faults 194 s. The command benches print the CPU time of their own simulations:
 
-| Bench, in the CI of 9661cfb | tt | ss | ff |
+| Bench, CPU in the CI of 47ae09a | tt | ss | ff |
 |---|---|---|---|
-| rx (3 us whole-receiver transient and its measurement), wall | 635 s | 628 s | 643 s |
-| noise: 1.8 us gain transient, frozen-LO .noise runs, CPU | 393 s, 2 s | 375 s, 1 s | 383 s, 1 s |
-| model: block runs, frozen-LO .noise runs, 1.8 us whole-receiver transient, CPU | 32 s, 1 s, 335 s | 34 s, 3 s, 394 s | 41 s, 1 s, 412 s |
-| loop (eight loop-gain probes), wall | 6 s | 7 s | 6 s |
-| startup (20 us from a supply ramp), wall | 8 s | 8 s | 10 s |
-| tca, biquad, wall | 1 s or less | 1 s or less | 1 s or less |
-| lo (each of three clock duty cycles), wall | 7 s | 6 to 7 s | 6 to 8 s |
-| mc_ir, a sample at tt and 1.4 V, wall | 21 to 38 s | | |
-| mc_iip2, a sample at tt and 1.4 V: block runs, blocker transient, CPU | 31 to 49 s, 565 to 691 s | | |
+| noise: 1.8 us gain transient, frozen-LO .noise runs | 369 s, 1 s | 451 s, 2 s | 411 s, 1 s |
+| model: block runs, frozen-LO .noise runs, 1.8 us whole-receiver transient | 40 s, 1 s, 465 s | 51 s, 3 s, 479 s | 59 s, 2 s, 453 s |
+| mc_iip2, a sample at tt and 1.4 V: block runs, blocker transient | 35 to 67 s, 988 to 1411 s | | |
 
-The IIP2 bench has since moved to a 10 ps step cap and 550 ns of settling, and `make mc CORNER=tt`
-on commit bb93073 (eight samples at a time on the 8 cores) took 28 to 40 CPU s for the block runs
-and 881 to 1170 CPU s for the blocker transient of a sample; its two-tone bench took
-988 to 1019 CPU s a run (two runs a sample, six at a time). Koumix architecture (Verification) allows the IIP2 bench 8 CPU minutes a sample; it
-takes 15 to 20, and that stands in signoff/pending. The clean-clone CI of commit 182f3c8, alone on
-the machine, took 98 minutes of wall time and 635 CPU minutes, of which the koumix configuration's
-rows took 5560 s and its faults 204 s, over the 80 minutes that a CI run may take on 8 cores; its
-figures equal those of `make mc` at tt to the printed digit. The clean-clone CI of commit 97b4f7e
-took 110 minutes of wall time (rows 6266 s, faults 211 s) while a 20-sample run of mc_iip2 with
-eight ngspice jobs shared the machine for its first hour, and read the same IIP2 figures. The
-clean-clone CI of commit f9a339b took 124 minutes of wall time and 461 CPU minutes while a mismatch
-run of five ngspice jobs and two more simulations shared the machine. The minutes of each bench in
+The IIP2 transients are most of the CPU, and the machines that CI lands on differ: the clean-clone
+CI of commit d069833 took 32 minutes and 196 CPU minutes on an 8-core AMD EPYC machine, with 392 to
+436 CPU s an IIP2 transient, and the clean-clone CI of commit 182f3c8 took 98 minutes and 635 CPU
+minutes on an Intel Xeon at 2.0 GHz. CPU figures are therefore compared only side by side on one
+machine. On this one, beside the 20-sample run of mc_iip2 on the circuit of commit c204bf5 (996 to
+1289 CPU s a blocker transient, seven at a time), two samples of the circuit of commit d069833 took
+1074 and 1083 CPU s, so the larger op-amp costs the transient no measurable CPU. Koumix architecture
+(Verification) budgets the IIP2 transient at half of its CPU on commit d069833 and the whole CI at
+40%, which this commit does not reach; that stands in signoff/pending. The minutes of each bench in
 signoff/koumix.toml are time-outs.
 
 ## Interface
