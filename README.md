@@ -94,8 +94,9 @@ run at ff) read 17 of 20 at +35 dBm with the earlier reading, and image rejectio
 (34.1 dB lowest) and in 100 of 100 (29.0 dB lowest); ff has not been read again with the settled
 reading. At tt the 100 samples of image rejection read
 98 of 100 at 28 dB (26.6 dB lowest, 33.3 dB at the 10th percentile, `make mc-ir100` on commit
-bb93073, where the uncommitted changes were documents, tests and the datasheet's generator), and
-their first 20 equal the CI's to the digit. No row judges ss or ff with mismatch.
+bb93073, where the uncommitted changes were documents, tests and the datasheet's generator), with
+the op-amp before commit c204bf5; on the new op-amp the CI's 20 samples read within 0.7 dB of their
+first 20. No row judges ss or ff with mismatch.
 
 The noise figure is an estimate from .noise with the LO frozen in phase LO0, because ngspice has no
 periodic noise analysis. One run at 401 MHz refers the noise of the source, the transconductor, the
@@ -209,7 +210,8 @@ IM2 at 1 MHz) reads the same IIP2 within 0.001 dB, and the biquad rejects the be
 ## Datasheet
 
 The Koumix datasheet, kept under doc/, is made by `make datasheet` from the records under
-doc/records: the CI's run, `make mc` at tt, ss and ff, `make mc-ir100` at each corner, `make crossed`,
+doc/records: the CI's run, which also gives the mismatch samples at tt, `make mc` at ss and ff,
+`make mc-ir100` at each corner, `make crossed`,
 `make model` and the mechanism bench. It gives the design, its interface and operating conditions, the results per
 corner with their source and run, the mismatch distributions, the budgets for noise, image
 rejection and IIP2, the crossed corners and the layout, with its plots.
