@@ -3,8 +3,8 @@
 * bias mirror, half of ibias a unit
 xmb ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmt tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* the cmfb tail carries as much as the main tail, so that the sense device can feed the diode
-* that sets the loads and still share its tail evenly with the vcm side
+* the cmfb tail carries as much as the main tail, because its sense side also feeds the diode
+* that sets the loads
 xmct ctail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=8 mult=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * input pair, bodies on the tail
@@ -33,9 +33,9 @@ xcsn outn sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * the vcm side pushes current straight into the first-stage outputs, so the loop
 * can pull a stuck output down from vdd even while the input pair is cut off.
 * that current is a first-stage offset of its own, so the pair has about eight times the first area
-* at the same w/l. the diode is one load's size, which halves the common-mode gain of the load path
-* and doubles its pole against a diode of two fifths, and the sense side is twice the vcm side
-* because it carries the diode's current
+* at the same w/l. the diode is one load's size, which leaves the load path two fifths of the
+* common-mode gain and about twice the pole of a diode of two fifths, and the sense side is twice
+* the vcm side because it carries the diode's current
 xmcs cmfb sense ctail ctail sky130_fd_pr__pfet_01v8_lvt w=42 l=1.4 m=4 mult=4 ad=12.18 as=12.18 pd=84.58 ps=84.58
 xmcrp stage1p vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=42 l=1.4 ad=12.18 as=12.18 pd=84.58 ps=84.58
 xmcrn stage1n vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=42 l=1.4 ad=12.18 as=12.18 pd=84.58 ps=84.58
