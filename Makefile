@@ -44,7 +44,8 @@ crossed: deps extracted
 	mkdir -p build/signoff doc/records
 	$(PYTHON) -c 'from koumix import tables; print(tables.commit())' > build/signoff/koumix_crossed.commit
 	-signoff run -j 2 crossed/koumix_crossed.toml
-	$(PYTHON) -m koumix.tables crossed crossed/koumix_crossed.toml build/signoff/koumix_crossed/spec/values.csv doc/crossed_corners.rst
+	$(PYTHON) -m koumix.tables crossed crossed/koumix_crossed.toml build/signoff/koumix_crossed/spec/values.csv \
+		build/signoff/koumix_crossed/report.json doc/crossed_corners.rst
 	$(PYTHON) -m koumix.records build/signoff/koumix_crossed crossed/koumix_crossed.toml "make crossed" doc/records/crossed.json
 
 # a row that misses still leaves every sample's figures, and the table and records keep them

@@ -48,7 +48,8 @@ let outside = outside + (abs(node - node[last]) gt 1e-3)
 let bias_settle_us = vecmax(time * (outside gt 0)) * 1e6
 
 * op-amp outputs: each common mode within 1 mV of its final value, which must lie within 30 mV of vcm
-* the cmfb leaves a static error of about 10 mV at ff, while a latched op-amp sits hundreds of mV away
+* the cmfb leaves a static error, largest at ff of the locked corners (Design failures, Attempt 3),
+* while a latched op-amp sits hundreds of mV away
 let cm1 = (v(xrx.xbqi.midp) + v(xrx.xbqi.midn)) / 2
 let cm2 = (v(outip) + v(outin)) / 2
 let cm3 = (v(xrx.xbqq.midp) + v(xrx.xbqq.midn)) / 2

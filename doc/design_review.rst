@@ -62,8 +62,8 @@ First review
      - costs margin
      - Biquad MIM units of 20 um square or larger.
      - rx.f3db_mhz at ss and ff. make crossed runs the off-lock pairings: the whole receiver reads
-       1.474 MHz with fast transistors and high passives at 70 C and 1.4 V and 2.736 MHz with
-       slow transistors and low passives at -10 C (commit da1d056), both outside the window, so
+       1.402 MHz with fast transistors and high passives at 70 C and 1.4 V and 2.728 MHz with
+       slow transistors and low passives at -10 C (commit 385fc62), both outside the window, so
        the pairing stands in signoff/pending (Crossed corners).
    * - 7
      - The mismatch runs at the plan's rates take the CI past its time aim.

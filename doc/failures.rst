@@ -622,4 +622,18 @@ of 12.8, 18.2 and 24.1 mV; at tt the receiver draws 8.99 mA with a conversion ga
 The target of 90% of samples at +45 dBm or more at tt is missed by sample 4 alone, and ss has not
 been run with this op-amp.
 
+Op-amp 1 with slow transistors cold and low passives
+----------------------------------------------------
 
+`make crossed` on commit 385fc62, the first since attempt 3 changed op-amp 1 and the bias, misses
+two rows with slow transistors at -10 C and 1.4 V and low passives that the op-amp of commit
+2643167 met there. Op-amp 1 of the I channel keeps 41.85 degrees of phase margin in its
+common-mode loop (63.88 degrees before), its lowest margin at any corner: the larger loads and
+diode lower the CMFB pole, as they do at the locked corners. The start-up bench reads 20 us, its run
+length, with a common-mode error of 31.3 mV against the 30 mV at which it takes an op-amp for
+latched. That run's start-up deck, run again with each op-amp's error printed, reads 31.5 mV on
+op-amp 1 of both channels and 3.5 mV on op-amp 2, with op-amp 1's output common mode settled by
+1.5 us and unchanged to 20 us. It is the CMFB's static error, not a latch: the diode at one load's
+size leaves the load path two fifths of its common-mode gain, and the error, 10.2 mV at ff when the
+start-up bench was written, is 12.8, 18.2 and 24.1 mV at tt, ss and ff with this op-amp. No fix is in
+the circuit yet, and both rows stand in signoff/pending.

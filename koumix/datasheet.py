@@ -921,6 +921,11 @@ def crossed_section(setup, data):
             "fast transistors hot at 1.4 V with high passives and slow transistors cold with low passives,",
             "because the passive spread alone nearly fills that window. No centring holds both, and the item",
             "stands open in signoff/pending."),
+        *paragraph(
+            "With slow transistors cold and low passives, the common-mode loop of op-amp 1 falls below 45",
+            "degrees of phase margin, and the start-up row fails there: op-amp 1's output common mode",
+            "settles, but further from VCM than the 30 mV at which the start-up bench takes an op-amp for",
+            "latched, so the bench reads its run length. Both stand open in signoff/pending."),
     ]
 
 

@@ -26,9 +26,15 @@ unit = "V"
 """
 
 
-def write(folder, config, values):
+REPORT = {"checks": {"spec": {"items": [
+    {"name": "gain", "status": "pass", "text": "30.5 dB (at least 27, at most 33) at cold"},
+    {"name": "margin", "status": "fail", "text": "0.1 V (at least 0.15) at hot"}]}}}
+
+
+def write(folder, config, values, report=REPORT):
     (folder / "c.toml").write_text(config)
     (folder / "v.csv").write_text(values)
+    (folder / "report.json").write_text(json.dumps(report))
     return folder / "c.toml", folder / "v.csv"
 
 
@@ -36,18 +42,40 @@ def test_each_corner_gets_its_own_span(tmp_path):
     config, values = write(tmp_path, CONFIG, "row,where,value,unit,netlist\n"
                            "gain,cold,30.5,dB,schematic\ngain,cold,29.5,dB,schematic\n"
                            "gain,hot,28,dB,schematic\nmargin,hot duty=0.5,0.2,V,schematic\n")
-    text = tables.crossed(config, values, "Crossed")
+    text = tables.crossed(config, values, tmp_path / "report.json", "Crossed")
     rows = [line.strip() for line in text.splitlines()]
     gain = rows.index("* - Gain")
     assert rows[gain + 1:gain + 4] == ["- 27 to 33 dB", "- 29.5 to 30.5", "- 28"]
     margin = rows.index("* - Margin")
     assert rows[margin + 1:margin + 4] == ["- 0.15 V or more", "-", "- 0.2"]
+    assert rows[-1] == "* margin: 0.1 V (at least 0.15) at hot"
+    assert "* gain" not in text
+
+
+def test_a_run_that_met_every_row_says_so(tmp_path):
+    report = {"checks": {"spec": {"items": [{"name": "gain", "status": "pass", "text": "30 dB"}]}}}
+    config, values = write(tmp_path, CONFIG, "row,where,value,unit,netlist\n"
+                           "gain,cold,30,dB,schematic\nmargin,hot,0.2,V,schematic\n", report)
+    assert tables.crossed(config, values, tmp_path / "report.json", "Crossed").rstrip().endswith("The run met every row.")
+
+
+def test_a_missing_or_empty_report_fails(tmp_path):
+    config, values = write(tmp_path, CONFIG, "row,where,value,unit,netlist\n"
+                           "gain,cold,30,dB,schematic\nmargin,hot,0.2,V,schematic\n")
+    with pytest.raises(tables.TableError, match="no report"):
+        tables.crossed(config, values, tmp_path / "absent.json", "Crossed")
+    (tmp_path / "report.json").write_text(json.dumps({"checks": {}}))
+    with pytest.raises(tables.TableError, match="no spec items"):
+        tables.crossed(config, values, tmp_path / "report.json", "Crossed")
+    (tmp_path / "report.json").write_text(json.dumps({"checks": {"spec": {"items": []}}}))
+    with pytest.raises(tables.TableError, match="holds no items"):
+        tables.crossed(config, values, tmp_path / "report.json", "Crossed")
 
 
 def test_a_row_without_values_fails(tmp_path):
     config, values = write(tmp_path, CONFIG, "row,where,value,unit,netlist\ngain,cold,30,dB,schematic\n")
     with pytest.raises(tables.TableError, match="margin"):
-        tables.crossed(config, values, "Crossed")
+        tables.crossed(config, values, tmp_path / "report.json", "Crossed")
 
 
 def test_garbled_and_missing_values_fail(tmp_path):

@@ -237,13 +237,19 @@ opposite plate order, so bip and bin extract at 426.7 and 422.7 fF.
 `make crossed` runs each block's shortest bench, and the whole receiver at two of the points, at
 the pairings that the locked corners leave out: slow transistors cold with low passives, slow hot
 with high, fast hot at 1.4 V with high, fast cold at 1.6 V with low, and typical transistors hot
-with high passives and cold with low. Its table is kept under doc/ as Crossed corners. Every block works at
-each of them. The -3 dB corner leaves the window at two of them: on commit 2643167 the whole
-receiver reads 1.474 MHz with fast transistors and high passives at 70 C and 1.4 V, and 2.737 MHz
-with slow transistors and low passives at -10 C, where the biquad alone reads 2.742 MHz, the same
-as on commit da1d056 before the core's fingers were merged. The
-passive spread alone covers a ratio of about 1.76 against the window's 1.8, so no centring holds
-both, and the pairing stands in signoff/pending.
+with high passives and cold with low. Its table is kept under doc/ as Crossed corners, with the rows
+that the run missed. On commit 385fc62 the -3 dB corner leaves the window at two of the points: the
+whole receiver reads 1.402 MHz with fast transistors and high passives at 70 C and 1.4 V, and
+2.728 MHz with slow transistors and low passives at -10 C, where the biquad alone reads 2.749 MHz.
+The passive spread alone covers a ratio of about 1.76 against the window's 1.8, so no centring holds
+both, and the pairing stands in signoff/pending. With the present op-amp, the common-mode loop of
+op-amp 1 also falls below 45 degrees of phase margin with slow transistors cold and low passives
+(41.85 degrees), and the start-up bench reads its run length there, with a common-mode error of
+31.3 mV against the 30 mV at which it takes an op-amp for latched. That run's start-up deck, run
+again with each op-amp's error printed, puts the error on op-amp 1, whose output common mode has
+settled by 1.5 us and stays below VCM to the end of the run. Both stand in
+signoff/pending (Design failures, Op-amp 1 with slow transistors cold and low passives). Every other
+row holds at every point.
 
 ## Commands
 
