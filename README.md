@@ -278,27 +278,29 @@ OpenVAF for the model.
 
 ## CPU time
 
-Each simulation is one ngspice thread. The clean-clone CI of commit 47ae09a, alone on the 8 cores
-of this machine (an AMD EPYC, as /proc/cpuinfo names it), took 85 minutes of wall time and 589
-CPU minutes (`bash .ci/run`, user and system time), of which the koumix configuration's rows took
-4824 s and its faults 194 s. The command benches print the CPU time of their own simulations:
+Each simulation is one ngspice thread. The clean-clone CI of commit f03cc1d, alone on the 8 cores
+of this machine (an Intel Xeon at 2.00 GHz, as /proc/cpuinfo names it), took 70 minutes of wall
+time and 486 CPU minutes (`bash .ci/run`, user and system time), of which the koumix
+configuration's rows took 4039 s and its faults 117 s. The command benches print the CPU time of
+their own simulations:
 
-| Bench, CPU in the CI of 47ae09a | tt | ss | ff |
+| Bench, CPU in the CI of f03cc1d | tt | ss | ff |
 |---|---|---|---|
-| noise: 1.8 us gain transient, frozen-LO .noise runs | 369 s, 1 s | 451 s, 2 s | 411 s, 1 s |
-| model: block runs, frozen-LO .noise runs, 1.8 us whole-receiver transient | 40 s, 1 s, 465 s | 51 s, 3 s, 479 s | 59 s, 2 s, 453 s |
-| mc_iip2, a sample at tt and 1.4 V: block runs, blocker transient | 35 to 67 s, 988 to 1411 s | | |
+| noise: 1.8 us gain transient, frozen-LO .noise runs | 415 s, 2 s | 413 s, 2 s | 441 s, 1 s |
+| model: block runs, frozen-LO .noise runs, 1.8 us whole-receiver transient | 31 s, 1 s, 357 s | 42 s, 4 s, 345 s | 52 s, 2 s, 336 s |
+| mc_iip2, a sample at tt and 1.4 V: block runs, blocker transient | 27 to 53 s, 845 to 1180 s | | |
 
 The IIP2 transients are most of the CPU, and the machines that CI lands on differ: the clean-clone
 CI of commit d069833 took 32 minutes and 196 CPU minutes on an 8-core AMD EPYC machine, with 392 to
-436 CPU s an IIP2 transient, and the clean-clone CI of commit 182f3c8 took 98 minutes and 635 CPU
-minutes on an Intel Xeon at 2.0 GHz. CPU figures are therefore compared only side by side on one
-machine. On this one, beside the 20-sample run of mc_iip2 on the circuit of commit c204bf5 (996 to
-1289 CPU s a blocker transient, seven at a time), two samples of the circuit of commit d069833 took
-1074 and 1083 CPU s, so the larger op-amp costs the transient no measurable CPU. Koumix architecture
-(Verification) budgets the IIP2 transient at half of its CPU on commit d069833 and the whole CI at
-40%, which this commit does not reach; that stands in signoff/pending. The minutes of each bench in
-signoff/koumix.toml are time-outs.
+436 CPU s an IIP2 transient, that of commit 47ae09a 85 minutes and 589 CPU minutes on an 8-core
+AMD EPYC machine, with 988 to 1411 CPU s an IIP2 transient, and that of commit 182f3c8 98 minutes
+and 635 CPU minutes on an Intel Xeon at 2.0 GHz. CPU figures are therefore compared only side by
+side on one machine. On the machine of the CI of 47ae09a, beside the 20-sample run of mc_iip2 on the
+circuit of commit c204bf5 (996 to 1289 CPU s a blocker transient, seven at a time), two samples of
+the circuit of commit d069833 took 1074 and 1083 CPU s, so the larger op-amp costs the transient no
+measurable CPU. Koumix architecture (Verification) budgets the IIP2 transient at half of its CPU on
+commit d069833 and the whole CI at 40%, which this commit does not reach; that stands in
+signoff/pending. The minutes of each bench in signoff/koumix.toml are time-outs.
 
 ## Interface
 
